@@ -4,7 +4,8 @@ LEPIF gbw: open-loop gain-bandwidth of lepif_opamp alone
 * ============================================================================
 * LFB closes the loop at DC only and CIN couples the test signal at every
 * frequency of interest, so the op-amp runs open loop at its own operating
-* point. Both are testbench elements, outside the macro.
+* point. Both are testbench elements, outside the macro. The log ends with
+* the op-amp's poles and zeros from pz, whose own poles near 0 Hz are LFB's.
 
 .include fixture.inc
 
@@ -27,4 +28,9 @@ let gbw_mhz = gain_10meg / vin_10meg * 10
 let dc_gain_db = db(gain[0])
 print gbw_mhz dc_gain_db
 wrdata gbw.txt gain
+
+* pole listing, in rad/s
+delete all
+pz inn 0 vout 0 vol pz
+print all
 .endc

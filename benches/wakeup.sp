@@ -2,18 +2,24 @@ LEPIF wakeup: settling after power-down is released, 40 mV held
 * ============================================================================
 * wakeup.sp  release from power-down with VIN at VREF + 40 mV
 * ============================================================================
+* The release runs twice: with the bare IBIAS pin, and with 5 pF on the bias
+* line, which sits at VDD in power-down and overdrives the mirrors at
+* release. CLINE starts at 1 fF, small beside the pin's own wiring.
 
 .include fixture.inc
 
 VS     vsrc   0      dc 0.84
 VP     pdsrc  0      dc 0   pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+CLINE  ibias  0      1f
 
 XDUT   vdd 0 vin vout vref ibias pd   lepif
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vout) v(xdut.sum) v(xdut.xopamp.xpdctl.relb)
+save v(vdd) v(vout) v(vref) v(xdut.sum) v(xdut.xopamp.xpdctl.relb)
+
+* bare pin
 tran 1n 5u 0 2n
 meas tran vdd_level find v(vdd) at=0.4u
 let relb_threshold = vdd_level / 2
@@ -26,4 +32,20 @@ let release_delay_ns = (t_release - 0.501e-6) * 1e9
 let kick_mv = (vout_peak - 0.8) * 1e3
 print vc1_release_mv release_delay_ns kick_mv
 wrdata wakeup.txt v(vout)
+
+* 5 pF on the bias line
+alter cline 5p
+tran 1n 5u 0 2n
+meas tran vdd_line find v(vdd) at=0.4u
+let relb_line = vdd_line / 2
+meas tran t_release_line when v(xdut.xopamp.xpdctl.relb)=$&relb_line fall=1
+meas tran sum_at_line find v(xdut.sum) at=t_release_line
+meas tran vref_at_line find v(vref) at=t_release_line
+meas tran peak_line max v(vout) from=0.5u to=5u
+meas tran trough_line min v(vout) from=0.5u to=5u
+let follower_line_mv = abs(sum_at_line - vref_at_line) * 1e3
+let delay_line_ns = (t_release_line - 0.501e-6) * 1e9
+let range_line_mv = min(vdd_line - 0.3 - peak_line, trough_line - 0.28) * 1e3
+print follower_line_mv delay_line_ns range_line_mv
+wrdata wakeup_line.txt v(vout)
 .endc

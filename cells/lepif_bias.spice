@@ -8,33 +8,34 @@
 .subckt lepif_bias VDD VSS IBIAS PBIAS VCN VCP PDI PDB
 
 * reference diode
-XMB0  IBIAS IBIAS sb0   VSS  sky130_fd_pr__nfet_01v8     w=10.48  l=1.00 ad=3.04 as=3.04 pd=21.54 ps=21.54  $ gm/Id 17  Id 10u  Id/W 953.8n
-XSB0  sb0   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2.00   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch  footswitch, 5 mV at 10 uA
+XMB0  IBIAS IBIAS sb0   VSS  sky130_fd_pr__nfet_01v8     w=10.48  l=1.00 ad=3.04 as=3.04 pd=21.54 ps=21.54  $ gm/Id 17  Id 10u  Id/W 953.8n  units 2
+XSB0  sb0   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2.00   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch  footswitch, 5 mV at 10 uA  units 1
 
 * PBIAS leg
-XMB1  PBIAS IBIAS sb1   VSS  sky130_fd_pr__nfet_01v8     w=41.94  l=1.00 ad=12.16 as=12.16 pd=84.46 ps=84.46  $ gm/Id 17  Id 40u  Id/W 953.8n
-XSB1  sb1   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=8.00   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ switch  footswitch, 5 mV at 40 uA
-XMP1  PBIAS PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=6.17   l=0.28 ad=1.79 as=1.79 pd=12.92 ps=12.92  $ gm/Id 8  Id 40u  Id/W 6.482u
+XMB1  PBIAS IBIAS sb1   VSS  sky130_fd_pr__nfet_01v8     w=41.94  l=1.00 ad=12.16 as=12.16 pd=84.46 ps=84.46  $ gm/Id 17  Id 40u  Id/W 953.8n  units 8
+XSB1  sb1   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=8.00   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ switch  footswitch, 5 mV at 40 uA  units 2
+XMP1  PBIAS PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=6.17   l=0.28 ad=1.79 as=1.79 pd=12.92 ps=12.92  $ gm/Id 8  Id 40u  Id/W 6.482u  units 2
 
 * VCP leg, fed from NBIAS
-XMB2  VCP   IBIAS sb2   VSS  sky130_fd_pr__nfet_01v8     w=20.97  l=1.00 ad=6.08 as=6.08 pd=42.52 ps=42.52  $ gm/Id 17  Id 20u  Id/W 953.8n
-XSB2  sb2   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=4.00   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch  footswitch, 5 mV at 20 uA
-XMP2  VCP   VCP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.92   l=1.00 ad=1.14 as=1.14 pd=8.42 ps=8.42  $ gm/Id 5  Id 20u  Id/W 5.105u
+XMB2  VCP   IBIAS sb2   VSS  sky130_fd_pr__nfet_01v8     w=20.97  l=1.00 ad=6.08 as=6.08 pd=42.52 ps=42.52  $ gm/Id 17  Id 20u  Id/W 953.8n  units 4
+XSB2  sb2   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=4.00   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch  footswitch, 5 mV at 20 uA  units 1
+XMP2  VCP   VCP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.92   l=1.00 ad=1.14 as=1.14 pd=8.42 ps=8.42  $ gm/Id 5  Id 20u  Id/W 5.105u  units 1
 
 * VCN leg, fed from PBIAS
-XMP3  VCN   PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.09   l=0.28 ad=0.90 as=0.90 pd=6.76 ps=6.76  $ gm/Id 8  Id 20u  Id/W 6.482u
-XMN3  VCN   VCN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.80   l=1.00 ad=0.23 as=0.23 pd=2.18 ps=2.18  $ gm/Id 4  Id 20u  Id/W 24.87u
+XMP3  VCN   PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.09   l=0.28 ad=0.90 as=0.90 pd=6.76 ps=6.76  $ gm/Id 8  Id 20u  Id/W 6.482u  units 1
+XMN3  VCN   VCN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.80   l=1.00 ad=0.23 as=0.23 pd=2.18 ps=2.18  $ gm/Id 4  Id 20u  Id/W 24.87u  units 1
 
 * PBIAS decoupling
-* At release IBIAS starts from VDD, so the PBIAS leg overdrives for a few ns.
-* 1 pF to VDD keeps the PBIAS undershoot small enough that the 1.3 mA load
-* does not kick VOUT above its swing while OUT1 is still near VSS.
-XCPB  PBIAS VDD         sky130_fd_pr__cap_mim_m3_1  w=22.3 l=22.3
+* At release IBIAS starts from VDD, and with 5 pF on the bias line the PBIAS
+* leg overdrives for tens of ns. 2 pF to VDD keeps the PBIAS undershoot small
+* enough that the 1.5 mA load does not kick VOUT out of its range while
+* OUT1 is still near VSS.
+XCPB  PBIAS VDD         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 
 * power-down clamps
-XCP1  PBIAS PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD
-XCP2  VCP   PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD
-XCN3  VCN   PDI   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VSS
+XCP1  PBIAS PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD  units 1
+XCP2  VCP   PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD  units 1
+XCN3  VCN   PDI   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VSS  units 1
 
 * wire load estimates, until drawn
 CW1   IBIAS VSS  10f

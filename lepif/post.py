@@ -121,20 +121,46 @@ def wakeup(folder):
     data = table(folder, "wakeup.txt")
     settle = measure.wakeup_settling(column(data, "time"), column(data, "v(vout)"), 0.5e-6, VREF)
     emit("settle_us", settle * 1e6)
+    line = table(folder, "wakeup_line.txt")
+    settle = measure.wakeup_settling(column(line, "time"), column(line, "v(vout)"), 0.5e-6, VREF)
+    emit("settle_line_us", settle * 1e6)
 
 
-def loop(folder):
-    voltage = table(folder, "loop_voltage.txt")
-    current = table(folder, "loop_current.txt")
+LOOP_LEVELS = ("low", "mid", "high")
+
+
+def least(figures):
+    """Name and value of the smallest of a dict of figures."""
+    if not figures:
+        raise PostError("no figure to pick the least from")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise PostError(f"{name} is not a finite number: {value}")
+    name = min(figures, key=figures.get)
+    return name, figures[name]
+
+
+def loop_margin(folder, level):
+    voltage = table(folder, f"loop_voltage_{level}.txt")
+    current = table(folder, f"loop_current_{level}.txt")
     freq = column(voltage, "frequency")
     other = column(current, "frequency")
     if len(freq) != len(other) or not np.allclose(freq, other, rtol=1e-9, atol=0):
-        raise PostError("the two Tian runs have different sweeps")
+        raise PostError(f"the two Tian runs at the {level} level have different sweeps")
     gain = measure.tian_loop_gain(column(voltage, "v(vout)"), column(voltage, "i(vprobe)"),
                                   column(current, "v(vout)"), column(current, "i(vprobe)"))
-    margin, crossing = measure.phase_margin(freq, gain)
+    return measure.phase_margin(freq, gain)
+
+
+def loop(folder):
+    margins, crossings = {}, {}
+    for level in LOOP_LEVELS:
+        margins[level], crossings[level] = loop_margin(folder, level)
+        emit(f"phase_margin_{level}_deg", margins[level])
+    level, margin = least(margins)
+    print(f"note: least margin at the {level} output level")
     emit("phase_margin_deg", margin)
-    emit("crossover_mhz", crossing / 1e6)
+    emit("crossover_mhz", crossings[level] / 1e6)
 
 
 def thd(folder):

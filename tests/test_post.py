@@ -107,10 +107,11 @@ def step_folder(folder, rise_tau=TAU, fall_tau=TAU, gain=1.0, rise_clip=None, fa
     return folder
 
 
-def wakeup_folder(folder, final=0.419, tau=0.2e-6):
+def wakeup_folder(folder, final=0.419, tau=0.2e-6, tau_line=0.25e-6):
     t = np.linspace(0.0, 5e-6, 5001)
-    vout = np.where(t < 0.5e-6, VREF, final - (final - VREF) * np.exp(-(t - 0.5e-6) / tau))
-    write_wrdata(folder / "wakeup.txt", {"time": t, "v(vout)": vout})
+    for name, constant in (("wakeup.txt", tau), ("wakeup_line.txt", tau_line)):
+        vout = np.where(t < 0.5e-6, VREF, final - (final - VREF) * np.exp(-(t - 0.5e-6) / constant))
+        write_wrdata(folder / name, {"time": t, "v(vout)": vout})
     return folder
 
 
@@ -119,20 +120,23 @@ LOOP_POLE1 = 10e3
 LOOP_POLE2 = 45e6
 
 
-def loop_gain(s):
-    return LOOP_A0 / ((1 + s / (2 * np.pi * LOOP_POLE1)) * (1 + s / (2 * np.pi * LOOP_POLE2)))
+LOOP_LEVELS = {"low": 1.0, "mid": 1.0, "high": 1.0}
 
 
-def loop_margin():
+def loop_gain(s, scale=1.0):
+    return scale * LOOP_A0 / ((1 + s / (2 * np.pi * LOOP_POLE1)) * (1 + s / (2 * np.pi * LOOP_POLE2)))
+
+
+def loop_margin(scale=1.0):
     # exact crossing from |T|^2 = 1, a quadratic in w^2
     p1, p2 = 2 * np.pi * LOOP_POLE1, 2 * np.pi * LOOP_POLE2
-    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - LOOP_A0 ** 2
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - (scale * LOOP_A0) ** 2
     omega = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     margin = 180 - math.degrees(math.atan(omega / p1) + math.atan(omega / p2))
     return margin, omega / (2 * np.pi)
 
 
-def tian_runs(freq):
+def tian_runs(freq, scale=1.0):
     # admittances seen from node a (op-amp side) and node b (vout), with a
     # coupling capacitor between them, chosen so (Yab + Yba) / (Yaa + Ybb) = T
     s = 2j * np.pi * freq
@@ -140,7 +144,7 @@ def tian_runs(freq):
     y_aa = 1 / 2e3 + s * 1e-12 + coupling
     y_bb = 1 / R2_TOTAL + 1 / R1 + s * (C1 + 2e-12) + coupling
     y_ba = -coupling
-    y_ab = loop_gain(s) * (y_aa + y_bb) - y_ba
+    y_ab = loop_gain(s, scale) * (y_aa + y_bb) - y_ba
 
     # unknowns v(a), v(b) and the probe current from a to b
     matrix = np.zeros((freq.size, 3, 3), dtype=complex)
@@ -152,13 +156,15 @@ def tian_runs(freq):
     return voltage, current
 
 
-def loop_folder(folder, current_freq_scale=1.0):
+def loop_folder(folder, current_freq_scale=1.0, levels=None):
     freq = 10 ** (3 + np.arange(351) / 50)
-    voltage, current = tian_runs(freq)
-    write_wrdata(folder / "loop_voltage.txt",
-                 {"frequency": freq, "v(vout)": voltage[:, 1], "i(vprobe)": voltage[:, 2]})
-    write_wrdata(folder / "loop_current.txt",
-                 {"frequency": freq * current_freq_scale, "v(vout)": current[:, 1], "i(vprobe)": current[:, 2]})
+    for level, scale in (levels or LOOP_LEVELS).items():
+        voltage, current = tian_runs(freq, scale)
+        write_wrdata(folder / f"loop_voltage_{level}.txt",
+                     {"frequency": freq, "v(vout)": voltage[:, 1], "i(vprobe)": voltage[:, 2]})
+        write_wrdata(folder / f"loop_current_{level}.txt",
+                     {"frequency": freq * current_freq_scale, "v(vout)": current[:, 1],
+                      "i(vprobe)": current[:, 2]})
     return folder
 
 
@@ -216,8 +222,8 @@ DATA_FILES = {
     "dcgain":   ["dcgain.txt"],
     "ac":       ["ac.txt"],
     "step":     ["step.txt"],
-    "wakeup":   ["wakeup.txt"],
-    "loop":     ["loop_voltage.txt", "loop_current.txt"],
+    "wakeup":   ["wakeup.txt", "wakeup_line.txt"],
+    "loop":     [f"loop_{run}_{level}.txt" for run in ("voltage", "current") for level in LOOP_LEVELS],
     "thd":      ["thd.txt"],
 }
 
@@ -329,11 +335,12 @@ def test_step_rejects_a_record_that_stops_early(tmp_path, capsys):
     assert_fails(capsys, "step", step_folder(tmp_path, stop=10e-6))
 
 
-@pytest.mark.parametrize("final, tau", [(0.419, 0.2e-6), (1.181, 0.12e-6)])
-def test_wakeup_settling(tmp_path, capsys, final, tau):
-    figures, _ = figures_of(capsys, "wakeup", wakeup_folder(tmp_path, final=final, tau=tau))
-    assert list(figures) == ["settle_us"]
+@pytest.mark.parametrize("final, tau, tau_line", [(0.419, 0.2e-6, 0.3e-6), (1.181, 0.12e-6, 0.08e-6)])
+def test_wakeup_settling(tmp_path, capsys, final, tau, tau_line):
+    figures, _ = figures_of(capsys, "wakeup", wakeup_folder(tmp_path, final=final, tau=tau, tau_line=tau_line))
+    assert list(figures) == ["settle_us", "settle_line_us"]
     assert figures["settle_us"] == pytest.approx(tau * LN100 * 1e6, abs=2e-4)
+    assert figures["settle_line_us"] == pytest.approx(tau_line * LN100 * 1e6, abs=2e-4)
 
 
 # ----------------------------------------------------------------------------
@@ -346,6 +353,33 @@ def test_loop_phase_margin(tmp_path, capsys):
     figures, _ = figures_of(capsys, "loop", loop_folder(tmp_path))
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.2)
     assert figures["crossover_mhz"] == pytest.approx(crossing / 1e6, rel=5e-3)
+
+
+@pytest.mark.parametrize("levels, worst", [
+    ({"low": 1.6, "mid": 1.0, "high": 0.7}, "low"),
+    ({"low": 0.7, "mid": 1.0, "high": 1.6}, "high"),
+    ({"low": 0.7, "mid": 1.6, "high": 1.0}, "mid"),
+])
+def test_loop_least_margin_of_three_levels(tmp_path, capsys, levels, worst):
+    figures, out = figures_of(capsys, "loop", loop_folder(tmp_path, levels=levels))
+    margins = {level: loop_margin(scale)[0] for level, scale in levels.items()}
+    for level, margin in margins.items():
+        assert figures[f"phase_margin_{level}_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["phase_margin_deg"] == pytest.approx(margins[worst], abs=0.2)
+    assert figures["phase_margin_deg"] < max(margins.values()) - 5
+    assert figures["crossover_mhz"] == pytest.approx(loop_margin(levels[worst])[1] / 1e6, rel=5e-3)
+    assert any(f"at the {worst} output level" in note for note in out)
+
+
+def test_loop_without_a_level(tmp_path, capsys):
+    folder = loop_folder(tmp_path, levels={"low": 1.0, "mid": 1.0})
+    assert_fails(capsys, "loop", folder)
+
+
+@pytest.mark.parametrize("figures", [{}, {"low": 60.0, "mid": float("nan")}])
+def test_least_rejects_empty_or_non_finite(figures):
+    with pytest.raises(post.PostError):
+        post.least(figures)
 
 
 def test_loop_rejects_runs_over_different_frequencies(tmp_path, capsys):
@@ -468,8 +502,8 @@ def test_dcgain_with_three_points(tmp_path, capsys):
 
 def test_loop_runs_of_different_length(tmp_path, capsys):
     folder = loop_folder(tmp_path)
-    data = measure.read_wrdata(folder / "loop_current.txt")
-    write_wrdata(folder / "loop_current.txt", {name: values[:-1] for name, values in data.items()})
+    data = measure.read_wrdata(folder / "loop_current_mid.txt")
+    write_wrdata(folder / "loop_current_mid.txt", {name: values[:-1] for name, values in data.items()})
     assert_fails(capsys, "loop", folder)
 
 
