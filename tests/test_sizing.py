@@ -400,7 +400,7 @@ def test_garbled_table_raises(table_dir, body):
         gmid.load("nfet_01v8")
 
 
-@pytest.mark.parametrize("units, narrow", [(4, False), (50, True)])
+@pytest.mark.parametrize("units, narrow", [(4, False), (60, True)])
 def test_units_suffix(units, narrow):
     mos = parse_mos(GOOD_PFET + f"  units {units}")
     assert mos.units == units
