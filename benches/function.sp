@@ -6,7 +6,7 @@ LEPIF function: wake-up, then two tones against the ideal filter
 .include fixture.inc
 .include passives.inc
 
-* tones of 20 mV at 100 kHz and 10 MHz on VREF
+* tones of 20 mV at 100 kHz and 10 MHz on VIN, around VREF
 VS     vsrc   vtone  dc 0.8  sin(0.8 20m 100k)
 VS2    vtone  0      dc 0    sin(0 20m 10meg)
 VP     pdsrc  0      dc 0    pwl(0 {vdd} 0.5u {vdd} 0.501u 0)

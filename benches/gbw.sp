@@ -4,8 +4,10 @@ LEPIF gbw: open-loop gain-bandwidth of lepif_opamp alone
 * ============================================================================
 * LFB closes the loop at DC only and CIN couples the test signal at every
 * frequency of interest, so the op-amp runs open loop at its own operating
-* point. Both are testbench elements, outside the macro. The log ends with
-* the op-amp's poles and zeros from pz, whose own poles near 0 Hz are LFB's.
+* point. Both are testbench elements, outside the macro. LFB is 1 GH, so
+* that it neither loads VOUT nor feeds back at the 10 Hz point where the DC
+* gain is read. The log ends with the op-amp's poles and zeros from pz,
+* whose own poles near 0 Hz are LFB's.
 
 .include fixture.inc
 
@@ -13,14 +15,14 @@ VS     vsrc   0      dc 0.8 ac 1
 VP     pdsrc  0      dc 0
 
 XOPAMP vdd 0 inn vref vout ibias pd   lepif_opamp
-LFB    vout   inn    1k
+LFB    vout   inn    1g
 CIN    vin    inn    1
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(inn)
-ac dec 50 1k 1g
+ac dec 50 10 1g
 let gain = v(vout) / v(inn)
 meas ac gain_10meg find vm(vout) at=10meg
 meas ac vin_10meg find vm(inn) at=10meg

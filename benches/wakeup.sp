@@ -20,7 +20,7 @@ set wr_vecnames
 save v(vdd) v(vout) v(vref) v(xdut.sum) v(xdut.xopamp.xpdctl.relb)
 
 * bare pin
-tran 1n 5u 0 2n
+tran 1n 5u 0 0.5n
 meas tran vdd_level find v(vdd) at=0.4u
 let relb_threshold = vdd_level / 2
 meas tran t_release when v(xdut.xopamp.xpdctl.relb)=$&relb_threshold fall=1
@@ -35,7 +35,7 @@ wrdata wakeup.txt v(vout)
 
 * 5 pF on the bias line
 alter cline 5p
-tran 1n 5u 0 2n
+tran 1n 5u 0 0.5n
 meas tran vdd_line find v(vdd) at=0.4u
 let relb_line = vdd_line / 2
 meas tran t_release_line when v(xdut.xopamp.xpdctl.relb)=$&relb_line fall=1

@@ -7,7 +7,7 @@
 * glitch of the bias lines at release can shorten the delay, which outlasts
 * the bias recovery and the follower's settling.
 
-.subckt lepif_pdctl VDD VSS PD PDI PDB PBIAS INN OUT
+.subckt lepif_pdctl VDD VSS PD PDI PDB INN OUT
 
 * PD buffer
 XIN1  PDB   PD    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  PD input inverter  units 1
@@ -24,12 +24,12 @@ XRD   dly   PDI   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29
 XIN3  r1    dly   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.50   l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ switch  threshold inverter  units 1
 XIP3  r1    dly   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  threshold inverter  units 1
 XIN4  r2    r1    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  edge sharpener  units 1
-XIP4  r2    r1    VDD   VDD  sky130_fd_pr__pfet_01v8     w=2.00   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch  edge sharpener  units 1
-XIN5  RELB  r2    VSS   VSS  sky130_fd_pr__nfet_01v8     w=2.00   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch  drives the C1 switch  units 1
+XIP4  r2    r1    VDD   VDD  sky130_fd_pr__pfet_01v8     w=4.00   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch  edge sharpener  units 1
+XIN5  RELB  r2    VSS   VSS  sky130_fd_pr__nfet_01v8     w=6.00   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ switch  drives the C1 switch, a sharp falling edge  units 2
 XIP5  RELB  r2    VDD   VDD  sky130_fd_pr__pfet_01v8     w=4.00   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch  drives the C1 switch  units 1
 
 * C1 switch
-XSW   OUT   RELB  INN   VSS  sky130_fd_pr__nfet_01v8_lvt w=40.00  l=0.15 ad=11.60 as=11.60 pd=80.58 ps=80.58  $ switch  C1 short, near 0.3 kOhm at ss_cold  units 8
+XSW   OUT   RELB  INN   VSS  sky130_fd_pr__nfet_01v8_lvt w=64.00  l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ switch  C1 short, near 0.15 kOhm at ss, -40 C  units 8
 
 * wire load estimates, until drawn
 CW1   PDB   VSS  10f

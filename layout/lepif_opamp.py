@@ -18,14 +18,16 @@
 #    met2 horizontal (strap() bars over the rows), met3 vertical, met4
 #    horizontal and MIM top plates. li1 only inside devices and taps.
 #  - Every block sits in a p-tap guard ring on VSS; every nwell holds an n-tap
-#    on VDD. Supplies leave a block on its ring metal (met1) and are labelled.
+#    on VDD (a guard_ring of kind "n" around the pfet rows). Diffusion stays
+#    within 15 um of a tap of the other kind (Magic LU.2/LU.3). Rings are met1:
+#    signals leave them on met2 or above. Supplies leave a block on its ring.
 #  - Keep 2 um between the outer boxes of two blocks (nwell, rpm, capm spacing).
 #  - Ports: label(cell, net, metal, box) on the metal that the lead reaches.
 
 import argparse
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -80,7 +82,7 @@ LVTN = 180            # lvtn enclosure of the gates
 TAP_CONTACT = 120     # tap enclosure of licon, one direction (licon.7)
 RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 RES_HEAD = 2160       # poly head: licon 2.0 um + 2 x 80
-RES_EXTRA = 0         # extracted l minus drawn body (checked by the self-test)
+RPM_WIDTH = 1270      # rpm.1a
 MIM_PLATE = 200       # met3 enclosure of capm; capm.3 asks 140
 MIM_VIA = 300         # capm enclosure of via3; capm.4 asks 140
 MIM_STRIP = 1160      # bottom-plate via3 strip, from the capm edge
@@ -150,11 +152,6 @@ def new_layout():
     return layout
 
 
-def extent(cell):
-    """Bounding box of a cell in um."""
-    return cell.dbbox()
-
-
 # ----------------------------------------------------------------------------
 # SPICE reader
 # ----------------------------------------------------------------------------
@@ -172,7 +169,7 @@ class Device:
 
     @property
     def kind(self):
-        """"n" or "p" (MOS), "res" or "cap"."""
+        """One of n, p (MOS), res, cap."""
         if "res_" in self.model:
             return "res"
         if "cap_" in self.model:
@@ -224,43 +221,35 @@ def read_spice(block, folder=CELLS):
 # Cuts, via stacks, wires, labels
 # ----------------------------------------------------------------------------
 
+def _count(length, size, space):
+    return max(0, (length + space) // (size + space))
+
+
 def _array(cell, name, box, size, space, mx, my):
-    """As many cuts as fit in box less margins mx, my, centred. Returns the count."""
+    """As many cuts as fit in box less margins mx, my, centred. Returns their
+    bounding box, or None when none fits."""
     x1, y1, x2, y2 = box[0] + mx, box[1] + my, box[2] - mx, box[3] - my
-    nx = (x2 - x1 + space) // (size + space)
-    ny = (y2 - y1 + space) // (size + space)
+    nx, ny = _count(x2 - x1, size, space), _count(y2 - y1, size, space)
     if nx < 1 or ny < 1:
-        return 0
+        return None
     ox = x1 + _down((x2 - x1 - nx * size - (nx - 1) * space) // 2)
     oy = y1 + _down((y2 - y1 - ny * size - (ny - 1) * space) // 2)
     for i in range(nx):
         for j in range(ny):
             x, y = ox + i * (size + space), oy + j * (size + space)
             _rect(cell, name, x, y, x + size, y + size)
-    return nx * ny
+    return ox, oy, ox + nx * (size + space) - space, oy + ny * (size + space) - space
 
 
 def _cuts(cell, lower, box):
     """The cuts from metal lower up, inside box with the lower metal's enclosure.
     Returns the upper metal's box: box joined with the cuts and its enclosure."""
     name, size, space, (edge, side), (up_edge, up_side) = CUTS[lower]
-
-    def fit(mx, my):
-        return (max(0, (box[2] - box[0] - 2 * mx + space) // (size + space)) *
-                max(0, (box[3] - box[1] - 2 * my + space) // (size + space)))
-
-    margins = max(((edge, side), (side, edge)), key=lambda m: fit(*m))
-    if not fit(*margins):
+    margins = max(((edge, side), (side, edge)), key=lambda m: (
+        _count(box[2] - box[0] - 2 * m[0], size, space) * _count(box[3] - box[1] - 2 * m[1], size, space)))
+    cuts = _array(cell, name, box, size, space, *margins)
+    if cuts is None:
         raise ValueError(f"no {name} fits in {um(*box)}")
-    x1, y1, x2, y2 = box[0] + margins[0], box[1] + margins[1], box[2] - margins[0], box[3] - margins[1]
-    nx, ny = (x2 - x1 + space) // (size + space), (y2 - y1 + space) // (size + space)
-    ox = x1 + _down((x2 - x1 - nx * size - (nx - 1) * space) // 2)
-    oy = y1 + _down((y2 - y1 - ny * size - (ny - 1) * space) // 2)
-    for i in range(nx):
-        for j in range(ny):
-            _rect(cell, name, ox + i * (size + space), oy + j * (size + space),
-                  ox + i * (size + space) + size, oy + j * (size + space) + size)
-    cuts = (ox, oy, ox + nx * (size + space) - space, oy + ny * (size + space) - space)
     pads = [_join(box, _grow(cuts, up_edge, up_side)), _join(box, _grow(cuts, up_side, up_edge))]
     return min(pads, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
 
@@ -330,8 +319,7 @@ def wire(cell, metal, path, width=None):
     as boxes whose ends reach width/2 past each point. Returns the boxes (um)."""
     if isinstance(path, db.DBox):
         return [rect(cell, metal, path)]
-    half = nm(width or WIDTH[metal] / 1000) // 2
-    half = _up(half)
+    half = _up(nm(width or WIDTH[metal] / 1000) // 2)
     points = [(nm(x), nm(y)) for x, y in path]
     boxes = []
     for (xa, ya), (xb, yb) in zip(points, points[1:]):
@@ -462,11 +450,12 @@ def mos(cell, x, y, devices, pattern=None, gates=None, dummies=0, whole=True):
         if (dev.model, dev.l, dev.b) != (first.model, first.l, first.b):
             raise ValueError(f"{dev.name} differs from {first.name} in model, l or bulk")
         if whole and pattern.count(letter) != dev.units:
-            raise ValueError(f"{dev.name} has units {dev.units} but {pattern.count(letter)} fingers in {pattern!r}")
-    widths = {round(dev.w * 1000 / dev.units / (2 * GRID)) * 2 * GRID for dev in devices}
-    if len(widths) > 1:
-        raise ValueError(f"finger widths differ: {sorted(widths)} nm")
-    W, L, kind = widths.pop(), nm(first.l), first.kind
+            raise ValueError(f"{dev.name} has units {dev.units} but "
+                             f"{pattern.count(letter)} fingers in {pattern!r}")
+    finger = {round(dev.w * 1000 / dev.units / (2 * GRID)) * 2 * GRID for dev in devices}
+    if len(finger) > 1:
+        raise ValueError(f"finger widths differ: {sorted(finger)} nm")
+    W, L, kind = finger.pop(), nm(first.l), first.kind
     if W < 360 or (first.model.endswith("_lvt") and W < 420):
         raise ValueError(f"finger width {W} nm is too narrow for {first.model}")
     if L % (2 * GRID):
@@ -492,8 +481,8 @@ def mos(cell, x, y, devices, pattern=None, gates=None, dummies=0, whole=True):
     n = len(fingers)
 
     # Stripe widths: wider where a gate head faces a neighbour's poly.
-    over = max(0, _up((HEAD - L) // 2 + (HEAD - L) % 2))
-    widths = [SD]
+    over = max(0, _up((HEAD - L + 1) // 2))
+    gaps = [SD]
     for a, b in zip(fingers, fingers[1:]):
         need = SD
         for side in ("top", "bottom"):
@@ -501,13 +490,13 @@ def mos(cell, x, y, devices, pattern=None, gates=None, dummies=0, whole=True):
                 need = max(need, POLY_SPACE + 2 * over)
             elif (a.side == side) != (b.side == side):
                 need = max(need, POLY_SPACE + over)
-        widths.append(_up(need, 2 * GRID))
-    widths.append(SD)
+        gaps.append(_up(need, 2 * GRID))
+    gaps.append(SD)
     x0, y0 = nm(x), nm(y)
     starts, polys, pos = [], [], x0
     for i in range(n + 1):
         starts.append(pos)
-        pos += widths[i]
+        pos += gaps[i]
         if i < n:
             polys.append(pos)
             pos += L
@@ -517,7 +506,7 @@ def mos(cell, x, y, devices, pattern=None, gates=None, dummies=0, whole=True):
     # S/D stripes.
     sd = []
     for i, start in enumerate(starts):
-        cx = start + widths[i] // 2
+        cx = start + gaps[i] // 2
         column = (cx - 85, y0 + 60, cx + 85, y0 + W - 60)
         count = (column[3] - column[1] + 170) // 340
         span = count * 170 + (count - 1) * 170
@@ -547,7 +536,7 @@ def mos(cell, x, y, devices, pattern=None, gates=None, dummies=0, whole=True):
         head = (pl - over, hy[0], pl + L + over, hy[1])
         if over:
             _rect(cell, "poly", *head)
-        lx = pl + _down((L - 170) // 2) if (L - 170) % 10 else pl + (L - 170) // 2
+        lx = pl + (L - 170) // 2
         cy = band(f.side, c, c + 170)
         _rect(cell, "licon", lx, cy[0], lx + 170, cy[1])
         _rect(cell, "mcon", lx, cy[0], lx + 170, cy[1])
@@ -620,7 +609,7 @@ def _tap(cell, box, kind, metal=True, ends=(TAP_CONTACT, 60)):
         raise ValueError(f"tap {um(*box)} is narrower than 0.17 um")
     across = 0 if short < 290 else 60
     mx, my = (ends[0], across) if wide else (across, ends[0])
-    if not _array(cell, "licon", box, 170, 170, mx, my):
+    if _array(cell, "licon", box, 170, 170, mx, my) is None:
         raise ValueError(f"no licon fits in tap {um(*box)}")
     _rect(cell, "tap", *box)
     _rect(cell, "li1", *box)
@@ -632,7 +621,7 @@ def _tap(cell, box, kind, metal=True, ends=(TAP_CONTACT, 60)):
     pad = box if short >= 230 else (_grow(box, 0, (230 - short + 10) // 10 * 5) if wide
                                     else _grow(box, (230 - short + 10) // 10 * 5, 0))
     mx, my = (ends[1], 0) if wide else (0, ends[1])
-    if not _array(cell, "mcon", box, 170, 190, mx, my):
+    if _array(cell, "mcon", box, 170, 190, mx, my) is None:
         raise ValueError(f"no mcon fits in tap {um(*box)}")
     return _rect(cell, "met1", *pad)
 
@@ -687,19 +676,23 @@ def res_high_po(cell, x, y, w, l):
     """sky130_fd_pr__res_high_po of width w (0.35, 0.69, 1.41, 2.85 or 5.73 um)
     and schematic length l, vertical, poly lower-left at (x, y) um. Heads of
     2.16 um with 0.19 x 2.0 um licons, li1, mcon and met1; poly.res over the
-    body; psdm 0.11, npc 0.095 and rpm 0.2 um around the poly. Keep other poly
+    body; psdm 0.11, npc 0.095 and rpm 0.2 um around the poly (rpm at least
+    1.27 um wide). Magic extracts l as the poly.res length, which is drawn equal
+    to l: no offset (the inner licon edges lie l + 0.16 um apart). Keep other poly
     and diffusion 0.48 um off the poly (Magic poly.9). Returns a Passive whose
     a is the bottom head's met1 (first SPICE terminal), b the top head's."""
     if min(abs(w - r) for r in RES_WIDTHS) > 1e-6:
         raise ValueError(f"res_high_po w = {w} um does not extract; use one of {RES_WIDTHS}")
-    W, body = nm(w), nm(l) - RES_EXTRA
+    W, body = nm(w), nm(l)
     x0, y0 = nm(x), nm(y)
     poly = (x0, y0, x0 + W, y0 + 2 * RES_HEAD + body)
     _rect(cell, "poly", *poly)
     _rect(cell, "polyres", x0, y0 + RES_HEAD, x0 + W, y0 + RES_HEAD + body)
     _rect(cell, "psdm", *_grow(poly, 110))
     _rect(cell, "npc", *_grow(poly, 95))
-    _rect(cell, "rpm", *_grow(poly, 200))
+    rpm = _grow(poly, 200)
+    rpm = _grow(rpm, _up(max(0, RPM_WIDTH - rpm[2] + rpm[0]), 2 * GRID) // 2, 0)
+    _rect(cell, "rpm", *rpm)
     count = max(1, (W - 160 + 520) // 710)
     span = count * 190 + (count - 1) * 520
     lx = x0 + _down((W - span) // 2)
@@ -707,22 +700,11 @@ def res_high_po(cell, x, y, w, l):
     for hy in (y0, y0 + RES_HEAD + body):
         for i in range(count):
             _rect(cell, "licon", lx + 710 * i, hy + 80, lx + 710 * i + 190, hy + 2080)
-        li = (x0, hy, x0 + W, hy + RES_HEAD)
-        _rect(cell, "li1", *li)
-        box = (x0, hy, x0 + W, hy + RES_HEAD)
-        nx = (W - 160 + 190) // 360
-        ny = (RES_HEAD - 160 + 190) // 360
-        ox = x0 + _down((W - nx * 170 - (nx - 1) * 190) // 2)
-        oy = hy + _down((RES_HEAD - ny * 170 - (ny - 1) * 190) // 2)
-        for i in range(nx):
-            for j in range(ny):
-                _rect(cell, "mcon", ox + 360 * i, oy + 360 * j, ox + 360 * i + 170, oy + 360 * j + 170)
-        span_x = nx * 170 + (nx - 1) * 190
-        span_y = ny * 170 + (ny - 1) * 190
-        m1 = (ox - 60, oy - 60, ox + span_x + 60, oy + span_y + 60)
-        heads.append(_rect(cell, "met1", min(m1[0], box[0] + 20) if W > 400 else m1[0], m1[1],
-                           max(m1[2], box[2] - 20) if W > 400 else m1[2], m1[3]))
-    return Passive(um(*heads[0]), um(*heads[1]), um(*_grow(poly, 200)),
+        head = (x0, hy, x0 + W, hy + RES_HEAD)
+        _rect(cell, "li1", *head)
+        cuts = _array(cell, "mcon", head, 170, 190, 80, 80)
+        heads.append(_rect(cell, "met1", *_grow(cuts, 60)))
+    return Passive(um(*heads[0]), um(*heads[1]), um(*rpm),
                    um(x0, y0 + RES_HEAD, x0 + W, y0 + RES_HEAD + body))
 
 
@@ -731,25 +713,19 @@ def mim(cell, x, y, w, l):
     lower-left is (x, y) um, met3 0.2 um around capm and 1.66 um more on the
     right, where a via3 column lifts the bottom plate to a met4 strip. The top
     plate is met4 over capm, reached by via3. Keep unrelated met3 1.34 um off
-    the capm and other bottom plates 1.2 um off. Returns a Passive with a = top
-    plate (met4, the first SPICE terminal), b = bottom strip (met4)."""
+    the capm, other bottom plates 1.2 um off, and any met3 or met4 0.4 um off
+    the plates (wide-metal spacing). Returns a Passive with a = top plate (met4,
+    the first SPICE terminal), b = bottom strip (met4), box = met3 plate."""
     W, L = nm(w), nm(l)
     x0, y0 = nm(x), nm(y)
     cap = (x0 + MIM_PLATE, y0 + MIM_PLATE, x0 + MIM_PLATE + W, y0 + MIM_PLATE + L)
     plate = (x0, y0, cap[2] + MIM_STRIP + 500, cap[3] + MIM_PLATE)
     _rect(cell, "met3", *plate)
     _rect(cell, "capm", *cap)
-    inner = _grow(cap, -MIM_VIA)
-    nx = (inner[2] - inner[0] + 200) // 400
-    ny = (inner[3] - inner[1] + 200) // 400
-    if nx < 1 or ny < 1:
+    cuts = _array(cell, "via3", cap, 200, 200, MIM_VIA, MIM_VIA)
+    if cuts is None:
         raise ValueError(f"MIM {w} x {l} um is too small for a via3")
-    ox = inner[0] + _down((inner[2] - inner[0] - nx * 400 + 200) // 2)
-    oy = inner[1] + _down((inner[3] - inner[1] - ny * 400 + 200) // 2)
-    for i in range(nx):
-        for j in range(ny):
-            _rect(cell, "via3", ox + 400 * i, oy + 400 * j, ox + 400 * i + 200, oy + 400 * j + 200)
-    top = _rect(cell, "met4", ox - 105, oy - 105, ox + 400 * nx - 200 + 105, oy + 400 * ny - 200 + 105)
+    top = _rect(cell, "met4", *_grow(cuts, 105))
     strip = (cap[2] + MIM_STRIP, y0 + 60, cap[2] + MIM_STRIP + 480, plate[3] - 60)
     _rect(cell, "met4", *strip)
     _array(cell, "via3", (strip[0], y0, strip[2], plate[3]), 200, 200, 140, 300)
@@ -807,7 +783,7 @@ def draw_prim(layout, spice=PRIM_SPICE):
     label(cell, "RA", "met1", res.a)
     stack_x = res.box.right + 1.0
     head = res.b
-    li = wire(cell, "li1", [(head.right - 0.3, head.center().y), (stack_x + 0.25, head.center().y)], 0.5)
+    wire(cell, "li1", [(head.right - 0.3, head.center().y), (stack_x + 0.25, head.center().y)], 0.5)
     pad = via_stack(cell, "li1", "met4", db.DBox(stack_x, head.center().y - 0.25,
                                                    stack_x + 0.5, head.center().y + 0.25))
     cap = mim(cell, stack_x + 2.0, 0, dev["XC"].w, dev["XC"].l)
@@ -834,7 +810,8 @@ def self_test(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the LEPIF op-amp layout.")
-    parser.add_argument("--self-test", metavar="DIR", help="write the primitive test cell and its netlist under DIR")
+    parser.add_argument("--self-test", metavar="DIR",
+                        help="write the primitive test cell and its netlist under DIR")
     args = parser.parse_args(argv)
     if args.self_test:
         self_test(args.self_test)

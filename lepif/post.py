@@ -195,8 +195,34 @@ def opmargin(folder):
     emit("sat_margin_mv", margins[worst] * 1e3)
 
 
+def roots(folder, kind):
+    """Poles or zeros that pz printed in run.log, as complex numbers in rad/s."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith(f"{kind}("):
+            continue
+        match = re.fullmatch(rf"{kind}\(\d+\)\s*=\s*({NUMBER})\s*,\s*({NUMBER})", line.strip())
+        if not match:
+            raise PostError(f"{path}: cannot read {line!r}")
+        found.append(complex(float(match[1]), float(match[2])))
+    if not found:
+        raise PostError(f"{path} lists no {kind}")
+    return found
+
+
+def gbw(folder):
+    for kind in ("pole", "zero"):
+        listed = sorted((value for value in roots(folder, kind) if value != 0), key=abs)
+        hertz = ", ".join(f"{abs(value) / (2 * math.pi) / 1e6:.4g}" + ("" if value.imag == 0 else "c")
+                          for value in listed if value.imag >= 0)
+        print(f"note: {kind}s of lepif_opamp (MHz, c complex, LFB's at 0 left out): {hertz}")
+
+
 BENCHES = {name: globals()[name] for name in
-           ("function", "dcgain", "ac", "step", "wakeup", "loop", "thd", "opmargin")}
+           ("function", "dcgain", "ac", "step", "wakeup", "loop", "thd", "opmargin", "gbw")}
 
 
 def main(argv=None):

@@ -542,3 +542,32 @@ def test_emit_rejects_non_finite(capsys, value):
     with pytest.raises(post.PostError):
         post.emit("gain", value)
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Pole listing
+# ----------------------------------------------------------------------------
+
+def pz_folder(folder, poles=(-6.28e4, -3.14e9), zeros=(-1.57e9,), extra=""):
+    lines = ["Note: No compatibility mode selected!", "No. of Data Rows : 1"]
+    lines += [f"pole({number}) = {value:.9e},0.0000000000e+00" for number, value in enumerate(poles, start=1)]
+    lines += [f"zero({number}) = {value:.9e},0.0000000000e+00" for number, value in enumerate(zeros, start=1)]
+    (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
+    return folder
+
+
+def test_pole_listing_in_hertz(tmp_path, capsys):
+    _, notes = figures_of(capsys, "gbw", pz_folder(tmp_path))
+    assert notes == ["note: poles of lepif_opamp (MHz, c complex, LFB's at 0 left out): 0.009995, 499.7",
+                     "note: zeros of lepif_opamp (MHz, c complex, LFB's at 0 left out): 249.9"]
+
+
+def test_pole_listing_sorted_in_either_order(tmp_path, capsys):
+    _, notes = figures_of(capsys, "gbw", pz_folder(tmp_path, poles=(-3.14e9, -6.28e4)))
+    assert notes[0].endswith("0.009995, 499.7")
+
+
+@pytest.mark.parametrize("extra, zeros", [("pole(3) = -1.0e9;0\n", (-1.57e9,)), ("", ())],
+                         ids=["garbled", "no-zero"])
+def test_pole_listing_rejects(tmp_path, capsys, extra, zeros):
+    assert_fails(capsys, "gbw", pz_folder(tmp_path, zeros=zeros, extra=extra))
