@@ -1,34 +1,39 @@
 # ============================================================================
-# Makefile  LEPIF build, benches and sign-off
+# Makefile  LEPIF build, layout, benches and sign-off
 # ============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/lepif.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/lepif.toml
+CONFIGS    := signoff/lepif.toml signoff/opamp.toml signoff/crossings.toml signoff/schematic.toml
 
-.PHONY: all tables function test pytest signoff pending plots clean
+.PHONY: all tables layout function test pytest signoff pending crossings plots clean
 
-all: tables function
+all: tables layout function
 
 # ----------------------------------------------------------------------------
-# gm/Id tables
+# gm/Id tables and layout
 # ----------------------------------------------------------------------------
 
 tables:
 	$(PYTHON) -m lepif.gmid tables
 
+layout:
+	$(PYTHON_EXE) layout/lepif_opamp.py
+
 # ----------------------------------------------------------------------------
 # Typical function bench
 # ----------------------------------------------------------------------------
 
-function:
-	$(SIGNOFF) sim $(CONFIG) function --corner tt --out build/function_tt
+function: layout
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: tables pytest pending signoff
+test: tables layout pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -37,11 +42,19 @@ pending:
 	@echo "Open rows in signoff/pending:"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 
+# Every configuration runs, and the first failure is reported at the end.
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-clean:
-	rm -rf build
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+crossings: layout
+	$(SIGNOFF) run signoff/crossings.toml; status=$$?; $(PYTHON) doc/crossings.py; exit $$status
 
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -14,7 +14,7 @@ XSB0  sb0   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2.00   l=0.15 ad=0.58
 * PBIAS leg
 XMB1  PBIAS IBIAS sb1   VSS  sky130_fd_pr__nfet_01v8     w=41.94  l=1.00 ad=12.16 as=12.16 pd=84.46 ps=84.46  $ gm/Id 17  Id 40u  Id/W 953.8n  units 8
 XSB1  sb1   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=8.00   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ switch  footswitch, 5 mV at 40 uA  units 2
-XMP1  PBIAS PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=6.17   l=0.28 ad=1.79 as=1.79 pd=12.92 ps=12.92  $ gm/Id 8  Id 40u  Id/W 6.482u  units 2
+XMP1  PBIAS PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=6.18   l=0.28 ad=1.79 as=1.79 pd=12.94 ps=12.94  $ gm/Id 8  Id 40u  Id/W 6.482u  units 2
 
 * VCP leg, fed from NBIAS
 XMB2  VCP   IBIAS sb2   VSS  sky130_fd_pr__nfet_01v8     w=20.97  l=1.00 ad=6.08 as=6.08 pd=42.52 ps=42.52  $ gm/Id 17  Id 20u  Id/W 953.8n  units 4
@@ -36,11 +36,5 @@ XCPB  PBIAS VDD         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 XCP1  PBIAS PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD  units 1
 XCP2  VCP   PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD  units 1
 XCN3  VCN   PDI   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VSS  units 1
-
-* wire load estimates, until drawn
-CW1   IBIAS VSS  10f
-CW2   PBIAS VSS  10f
-CW3   VCP   VSS  5f
-CW4   VCN   VSS  5f
 
 .ends lepif_bias

@@ -12,8 +12,8 @@ XM0   tail  IBIAS ts    VSS  sky130_fd_pr__nfet_01v8     w=104.84 l=1.00 ad=30.4
 XS0   ts    PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=20.00  l=0.15 ad=5.80 as=5.80 pd=40.58 ps=40.58  $ switch  footswitch, 5 mV at 100 uA  units 4
 
 * input pair
-XM1   d1    INN   tail  VSS  sky130_fd_pr__nfet_01v8_lvt w=31.17  l=1.00 ad=9.04 as=9.04 pd=62.92 ps=62.92  $ gm/Id 15  Id 50u  Id/W 1.604u  units 4
-XM2   d2    INP   tail  VSS  sky130_fd_pr__nfet_01v8_lvt w=31.17  l=1.00 ad=9.04 as=9.04 pd=62.92 ps=62.92  $ gm/Id 15  Id 50u  Id/W 1.604u  units 4
+XM1   d1    INN   tail  VSS  sky130_fd_pr__nfet_01v8_lvt w=31.17  l=1.00 ad=9.04 as=9.04 pd=62.92 ps=62.92  $ gm/Id 15  Id 50u  Id/W 1.604u  units 8
+XM2   d2    INP   tail  VSS  sky130_fd_pr__nfet_01v8_lvt w=31.17  l=1.00 ad=9.04 as=9.04 pd=62.92 ps=62.92  $ gm/Id 15  Id 50u  Id/W 1.604u  units 8
 
 * PMOS diode legs
 XM3   x3    d1    VDD   VDD  sky130_fd_pr__pfet_01v8     w=17.43  l=0.28 ad=5.05 as=5.05 pd=35.44 ps=35.44  $ gm/Id 11  Id 50u  Id/W 2.868u  units 2
@@ -35,12 +35,5 @@ XM8   y8    n6    VSS   VSS  sky130_fd_pr__nfet_01v8     w=11.26  l=0.50 ad=3.27
 
 * park
 XPK   OUT1  PDI   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  parks OUT1 at VSS  units 1
-
-* wire load estimates, until drawn
-CW1   d1    VSS  20f
-CW2   d2    VSS  20f
-CW3   n6    VSS  20f
-CW4   OUT1  VSS  10f
-CW5   tail  VSS  5f
 
 .ends lepif_ota

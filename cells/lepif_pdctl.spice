@@ -31,9 +31,4 @@ XIP5  RELB  r2    VDD   VDD  sky130_fd_pr__pfet_01v8     w=4.00   l=0.15 ad=1.16
 * C1 switch
 XSW   OUT   RELB  INN   VSS  sky130_fd_pr__nfet_01v8_lvt w=64.00  l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ switch  C1 short, near 0.15 kOhm at ss, -40 C  units 8
 
-* wire load estimates, until drawn
-CW1   PDB   VSS  10f
-CW2   PDI   VSS  10f
-CW3   RELB  VSS  5f
-
 .ends lepif_pdctl

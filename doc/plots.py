@@ -1,5 +1,5 @@
 # ==============================================================================
-# plots.py  typical-corner plots of the LEPIF schematic
+# plots.py  typical-corner plots of LEPIF and its layout
 # ==============================================================================
 
 import subprocess
@@ -18,6 +18,7 @@ ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lepif.toml"
 RUNS   = ROOT / "build" / "plots"
 DOC    = ROOT / "doc"
+NETLIST = "extracted op-amp"
 
 
 def simulate(bench):
@@ -43,7 +44,7 @@ def ac():
     axes.semilogx(freq, 20 * np.log10(np.abs(gain)))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("VOUT / VS (dB)")
-    caption(axes, "Filter response, tt, schematic (ac bench)")
+    caption(axes, f"Filter response, tt, {NETLIST} (ac bench)")
     figure.tight_layout()
     figure.savefig(DOC / "ac_tt.png")
 
@@ -59,7 +60,7 @@ def wakeup():
     axes.axvline(0.5, color="gray", linestyle=":")
     axes.set_xlabel("time (us), PD released at 0.5 us")
     axes.set_ylabel("VOUT (V)")
-    caption(axes, "Wake-up, VIN = VREF + 40 mV, tt, schematic (wakeup bench)")
+    caption(axes, f"Wake-up, VIN = VREF + 40 mV, tt, {NETLIST} (wakeup bench)")
     figure.tight_layout()
     figure.savefig(DOC / "wakeup_tt.png")
 
@@ -70,15 +71,15 @@ def wakeup():
 
 def loop():
     folder = simulate("loop")
-    voltage = measure.read_wrdata(folder / "loop_voltage.txt")
-    current = measure.read_wrdata(folder / "loop_current.txt")
+    voltage = measure.read_wrdata(folder / "loop_voltage_mid.txt")
+    current = measure.read_wrdata(folder / "loop_current_mid.txt")
     freq = voltage["frequency"]
     gain = measure.tian_loop_gain(voltage["v(vout)"], voltage["i(vprobe)"], current["v(vout)"], current["i(vprobe)"])
     margin, crossing = measure.phase_margin(freq, gain)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     top.semilogx(freq, 20 * np.log10(np.abs(gain)))
     top.set_ylabel("|T| (dB)")
-    caption(top, f"Loop gain by Tian's probe, tt, schematic: {margin:.1f} deg at {crossing / 1e6:.0f} MHz")
+    caption(top, f"Loop gain, VOUT 0.8 V, tt, {NETLIST}: {margin:.1f} deg at {crossing / 1e6:.0f} MHz")
     bottom.semilogx(freq, np.degrees(np.unwrap(np.angle(gain))))
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylabel("phase (deg)")

@@ -26,5 +26,22 @@ Attempts
    corners does not fit between the two budgets with a constant reference current. The design keeps
    Cc = 0.9 pF and Rz = 540 Ohm, and the row gbw stays in `signoff/pending`.
 
-A bias current that rises with temperature, or an input pair held at a constant gm, is the next
-attempt.
+2. With the mirror-node and bottom-plate loads of the review in place, the tail and every mirror
+   of the first stage were widened by 1.2 and 1.3 at the same gm/Id, with the output stage at 1.7 mA
+   and Rz swept from 5.5 to 7.5 um of length (scratch copies of the loop and gbw decks, schematic).
+   The GBW at ff_hot reached 217 and 235 MHz, but the phase margin fell to 47.6 and 41.3 degrees at
+   ff_cold and 48.8 and 43.4 degrees at the cold low-supply crossing. The first stage's wider mirrors
+   do not move their own poles, while the crossover rises toward them.
+3. Cc was cut to 0.77 pF (19.5 um) with the output stage at 1.7 and 1.95 mA and Rz at 4.5 and 5.5 um.
+   The GBW at ff_hot was 209 to 210 MHz, with 51.6 to 53.1 degrees at ff_cold and 50.9 to 52.0 at
+   the cold low-supply crossing.
+
+Analysis
+--------
+The GBW follows gm1, which falls from ff_cold to ff_hot by the ratio of the temperatures in weak and
+moderate inversion, 1.7 with the 10 uA reference fixed by the bench. A 220 MHz floor at ff_hot then
+puts about 375 MHz at ff_cold, where the mirror and output poles leave no 55 degrees of margin. A
+stronger-inversion pair would narrow the ratio to about 1.5 but needs about 0.2 V more of headroom,
+which the tail does not have at 1.62 V. With Rz near 800 Ohm and the stage at 1.5 mA the GBW is 181
+MHz at ff_hot and 226 to 313 MHz elsewhere (schematic). The row that the floor protects, f3db, is
+met at every corner and crossing (0.951 at worst), so the own row gbw stays listed as out of reach.

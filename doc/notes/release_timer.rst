@@ -1,0 +1,24 @@
+Release delay shortened by the bias line
+========================================
+
+Symptom
+-------
+With 5 pF from IBIAS to VSS, as a real bias line carries, the wakeup bench (schematic) gave a release
+delay of 9 to 29 ns over the five corners. At ff_hot the summing node was still 145 mV from VREF when
+RELB fell, and at ss_cold VOUT peaked at 1.38 V, 56 mV above the output range at 1.62 V.
+
+Cause
+-----
+The bias line sits at VDD in power-down. At release it overdrives every NBIAS mirror, PBIAS
+undershoots, and the delay source, a copy of PBIAS, charged its capacitor several times faster than
+its nominal 3 uA. The same undershoot turned the output stage's load fully on while OUT1 was still
+parked near VSS.
+
+Fix
+---
+The delay capacitor is now charged by a pfet_01v8 of 0.42/4.0 whose gate is PDI, so its current
+depends on VDD alone. RELB falls 143 ns after release at tt and 76 to 259 ns over the corners, with
+and without the 5 pF. PBIAS is decoupled to VDD by 2 pF instead of 1 pF, which the delay no longer
+depends on. With 5 pF on the line the summing node is within 0.8 mV of VREF at the RELB edge, VOUT
+stays at least 38 mV inside its range, and the wake-up settles in at most 1.19 us (wakeup bench, five
+corners, schematic). The own rows wakeup_line, follower_line and range_line hold these figures.
