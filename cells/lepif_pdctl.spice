@@ -2,8 +2,8 @@
 * lepif_pdctl.spice  power-down buffer, release delay, C1 switch
 * ============================================================================
 * RELB stays high, and C1 stays shorted, until a long PMOS held on by PDI
-* has charged the delay capacitor to the inverter threshold, 145 ns at tt and
-* 75 to 260 ns over the corners. Its current depends on VDD alone, so no
+* has charged the delay capacitor to the inverter threshold, about 150 ns at
+* tt and 80 to 280 ns over the corners. Its current depends on VDD alone, so no
 * glitch of the bias lines at release can shorten the delay, which outlasts
 * the bias recovery and the follower's settling.
 

@@ -5,10 +5,12 @@ LEPIF design review
 -------
 
 Before design, the plan of LEPIF was worked through case by case against the specification alone,
-and a second reading of the plan added one more case. Each finding below states the failing
-case, its severity, the fix that the design carries, and the run or test that covers it. Figures are
-from the schematic, by `signoff run signoff/lepif.toml` at the five corners, unless the row says
-otherwise. Rows whose part is not built yet name the item of `signoff/pending` that holds them.
+and a second reading of the plan added one more case (F1 to F13). The first circuit, with every row
+met on the schematic, was then read in the same way (F14 to F18). Each finding below states the
+failing case, its severity, the fix that the design carries, and the run or test that covers it.
+Figures are from `signoff run signoff/lepif.toml` at the five corners, with lepif_opamp extracted
+from its layout and lepif_network simulated from its schematic, unless the row says otherwise. Rows
+whose part is not built yet name the item of `signoff/pending` that holds them.
 
 2 Findings
 ----------
@@ -30,43 +32,46 @@ The findings are listed in the following table.
        a crossover of 260 MHz needed Cc small enough to leave under 52 degrees.
      - GBW of at least 220 MHz at every corner, read at 10 MHz. The phase margin is read only at the
        crossover.
-     - Own row gbw (gbw bench, lepif_opamp alone): 227 to 314 MHz at four corners, 181 MHz at ff_hot,
-       open in pending. Row f3db: 0.950 to 0.969.
+     - Own row gbw (gbw bench, lepif_opamp alone): 221 to 288 MHz at three corners, 209 MHz at
+       ss_hot and 169 MHz at ff_hot, out of reach after three attempts and open in pending. Row f3db:
+       0.946 to 0.967.
    * - F2
      - serious
      - Cc and Rz move with the passive corner and 1/gm2 with temperature, so a 4 degree spread
        between tt and the corners was too little.
      - 57 degrees budgeted at every corner, with ff_cold on low passives and ff_hot on high.
-     - Row phase_margin: 60.2 degrees at ff_cold, 60.4 at ss_hot, 67.7 at tt. The crossings with tt
-       and low or high passives are not run yet (pending: crossings).
+     - Row phase_margin: 64.0 degrees at ff_cold, 64.7 at ss_hot, 71.1 at tt. The crossings with tt
+       and low or high passives give 63.8 and 77.1 degrees (`signoff run signoff/crossings.toml`).
    * - F3
      - serious
      - A PMOS mirror at L = 0.18 um gave a mirror pole near 1 GHz and 3.6 to 4.5 mV of offset.
      - Mirrors at L = 0.28 um with W L of about 4.9 um2 per 50 uA unit, Cc of 0.9 pF.
-     - Stretch row offset_sigma: 3.13 mV over 40 seeds. Row phase_margin. The pole listing in the loop
-       bench log is not written yet (pending: pole_listing).
+     - Stretch row offset_sigma: 3.69 mV over 40 seeds. Row phase_margin. The gbw bench log lists the
+       op-amp's poles and zeros from pz, in MHz. It runs on the op-amp alone, because pz lists the
+       poles of every circuit in a deck, and the loop deck's closed filter would double them.
    * - F4
      - serious
      - With a noise gain of 10.5 a sample's offset can clip the 0.4 to 1.2 V step at 1.62 V, and a
        clipped step could still settle on its clipped level.
      - Both mirror input legs cascoded, so mirror drains match. Settling is measured against the
        part's own start level plus the ideal step.
-     - Rows settle_rise_mismatch and settle_fall_mismatch: at most 4.97 R1C1 over 10 seeds at ss_cold
-       and ss_hot. Own rows step_ratio_rise and step_ratio_fall: 0.9991 at worst.
+     - Rows settle_rise_mismatch and settle_fall_mismatch: at most 4.995 R1C1 over 10 seeds at
+       ss_cold and ss_hot. Own rows step_ratio_rise and step_ratio_fall: 0.9990 at worst.
    * - F5
      - serious
      - One series cascode-bias branch needed VCP above VCN, about 1.9 V, so the NMOS mirror fell into
        triode at 1.62 V.
      - Two legs, VCN from a PBIAS-fed NMOS diode and VCP from an NBIAS-fed PMOS diode.
-     - Own row sat_margin (opmargin bench): 71 mV at ss_cold, set by the tail. Row dc_gain at ss_cold:
-       0.9994.
+     - Own row sat_margin (opmargin bench), run on the schematic by `signoff/schematic.toml`,
+       because device probes do not survive extraction. Row dc_gain at ss_cold: 0.9993.
    * - F6
      - serious
      - An nfet_01v8 C1 switch with 0.8 V terminals was about 9 kOhm at ss_cold, and a mid-rail IBIAS
        switch did not conduct there.
      - nfet_01v8_lvt C1 switch of 40/0.15. Every power-down cut is a footswitch on VSS or a gate
        clamp to a rail.
-     - Own row c1_release (wakeup bench): 8.6 mV at ss_hot, 2.3 mV at tt.
+     - Own row c1_release (wakeup bench): 5.9 mV at ss_cold, 0.6 mV at tt, 7.6 mV at the cold
+       low-supply crossing.
    * - F7
      - serious
      - A wake-up band centred on the nominal output fails a good part that has 0.3 mV of offset.
@@ -81,7 +86,7 @@ The findings are listed in the following table.
      - minor
      - R1 C1 spans 117 to 214 ns, not 126 to 195 ns.
      - Budgets corrected. ss at 1.62 V, 125 C with high passives added to the crossings.
-     - Not run yet (pending: crossings).
+     - `signoff run signoff/crossings.toml`: wake-up 1.30 us there, every row met (doc/crossings.rst).
    * - F10
      - minor
      - A PD pulse of a few ns empties C1, and with PD low during a supply ramp RELB fires early.
@@ -104,8 +109,42 @@ The findings are listed in the following table.
        at 57 degrees on the schematic could ship near 54 degrees.
      - Every locked row must pass with the extracted lepif_opamp inside lepif, in the configuration
        that extracts it, and stays open until it does.
-     - Not built yet. The rule is written into the pending item layout_opamp, and no row counts as
-       signed off until the layout is extracted.
+     - lepif_opamp is drawn (layout/lepif_opamp.py), DRC- and LVS-clean (`signoff run
+       signoff/opamp.toml`), and every row of lepif.toml and crossings.toml runs with it extracted.
+   * - F14
+     - serious
+     - R1 and R2 units of 1.00 um, a width that the kit does not draw, gave a gain sigma of 2.2 % of
+       9.52 over 40 seeds at tt, while gain_ratio hid it.
+     - Units of 2.85 x 7.52 um, R2 one unit and R1 ten (doc/notes/gain_spread.rst).
+     - Own row gain_sigma (dcgain bench, 40 seeds at tt): 0.049, 0.52 % of 9.52.
+   * - F15
+     - serious
+     - The bottom plates of C1 and Cc and the mirror-node loads were missing, and with them the
+       least phase margin, at ss, 1.62 V, -40 C with low passives, fell to 53.7 degrees.
+     - Loads estimated in the schematics until drawn, the output stage at 1.5 mA and Rz re-tuned to
+       about 610 Ohm on the extracted op-amp (doc/notes/phase_margin_crossing.rst). Dummies kept off
+       the mirror nodes (doc/notes/layout_dummies.rst).
+     - Own row phase_margin_ss_cold_low in `signoff/crossings.toml`: 61.8 degrees, extracted op-amp.
+   * - F16
+     - serious
+     - With 5 pF on the bias line the release delay, charged by a copy of PBIAS, fell to 9 to 29 ns,
+       the follower was 145 mV from VREF at RELB, and VOUT left its range at ss_cold.
+     - The delay is timed by a PMOS held on by PDI, whose current depends on VDD alone, and PBIAS is
+       decoupled by 2 pF (doc/notes/release_timer.rst).
+     - Own rows wakeup_line (1.22 us at worst), follower_line (2.9 mV) and range_line (137 mV),
+       wakeup bench with 5 pF on IBIAS, five corners and the crossings.
+   * - F17
+     - minor
+     - The phase margin moves with the output level, and the loop bench read it at 0.8 V only.
+     - The loop bench reads it at VOUT of 0.4, 0.8 and 1.2 V and prints the least.
+     - Row phase_margin. tests/test_post.py feeds unequal margins with the least at each level.
+   * - F18
+     - minor
+     - Stale words: the pdctl header's 130 ns delay, the tones of function.sp on VREF, the DC gain of
+       gbw.sp read at 1 kHz beside its 1 kH inductor.
+     - Comments corrected. The gbw bench's inductor is 1 GH and the DC gain is read at 10 Hz.
+     - Read again with this table.
+
 
 3 Changes made during design
 ----------------------------
@@ -123,16 +162,23 @@ The first circuit departs from the plan in the points below. Each was run as the
        leg that feeds them, not by series headswitches.
      - A headswitch in series with the 1.3 mA load would take headroom from the output swing.
      - Row pd_current: 0.76 uA at ff_hot.
-   * - The release delay runs on 3 uA into 0.45 pF instead of 10 uA into 0.3 pF.
-     - PBIAS undershoots at release, because the IBIAS pin starts at VDD, and that undershoot fired
-       the shorter delay within 6 ns (doc/notes/release_delay.rst).
-     - Own row c1_release, wakeup bench at five corners. RELB falls 55 ns after release at tt.
-   * - Rz is about 540 Ohm instead of 300 Ohm.
-     - 300 Ohm left 56.5 degrees at tt (doc/notes/phase_margin_rz.rst).
-     - Row phase_margin at five corners.
-   * - PBIAS is decoupled to VDD by 1 pF.
-     - The same undershoot kicked VOUT to 1.63 V for 2 ns at release (doc/notes/wakeup_kick.rst).
-     - Own row release_kick: 385 mV above VREF at ff_hot, 196 mV at tt.
+   * - The release delay is timed by a pfet_01v8 of 0.42/4.0 held on by PDI into 0.45 pF, instead of
+       a copy of the bias.
+     - A copy of PBIAS ran several times too fast while the bias lines recovered, first from the bare
+       pin (doc/notes/release_delay.rst), then with 5 pF on the line (doc/notes/release_timer.rst).
+     - Own rows c1_release, wakeup_line, follower_line and range_line. RELB falls 152 ns after
+       release at tt.
+   * - Rz is about 610 Ohm instead of 300 Ohm, and the output stage runs at 1.5 mA.
+     - 300 Ohm left 56.5 degrees at tt (doc/notes/phase_margin_rz.rst), and the cold low-supply
+       crossing needed more (doc/notes/phase_margin_crossing.rst).
+     - Row phase_margin at five corners, own row phase_margin_ss_cold_low.
+   * - PBIAS is decoupled to VDD by 2 pF.
+     - The PBIAS undershoot kicked VOUT to 1.63 V for 2 ns at release (doc/notes/wakeup_kick.rst),
+       and out of its range with 5 pF on the bias line.
+     - Own rows release_kick (175 mV above VREF at ff_cold, 101 mV at tt) and range_line.
+   * - The C1 switch is 64 um wide instead of 40 um.
+     - 40 um left 10.8 mV on C1 at the cold low-supply crossing (doc/notes/c1_switch_crossing.rst).
+     - Own row c1_release at five corners and the crossings.
    * - The tail and the NBIAS mirrors run at gm/Id 17 instead of 14.
      - The tail had 38 mV of saturation margin at ss_cold (doc/notes/tail_headroom.rst).
      - Own row sat_margin at five corners.

@@ -2,6 +2,7 @@
 # plots.py  typical-corner plots of LEPIF and its layout
 # ==============================================================================
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -88,7 +89,25 @@ def loop():
     figure.savefig(DOC / "loop_tt.png")
 
 
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def layout():
+    import klayout.db as kdb
+    import klayout.lay as klay
+
+    subprocess.run(["make", "layout"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    view = klay.LayoutView()
+    view.load_layout(str(ROOT / "build" / "gds" / "lepif_opamp.gds"), 0)
+    view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" /
+                              "klayout" / "tech" / "sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(str(DOC / "layout.png"), 900, 600, 0, 0, 0, kdb.DBox(), False)
+
+
 if __name__ == "__main__":
-    for plot in (ac, wakeup, loop):
+    for plot in (ac, wakeup, loop, layout):
         plot()
     sys.exit(0)

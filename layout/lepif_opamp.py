@@ -1,10 +1,6 @@
 # ============================================================================
 # lepif_opamp.py  layout of the LEPIF op-amp, drawn with klayout.db
 # ============================================================================
-# Run as `$PYTHON_EXE layout/lepif_opamp.py`: it writes build/gds/lepif_opamp.gds.
-# `--self-test DIR` writes DIR/cells/prim.spice and DIR/build/gds/prim.gds, a
-# test cell that holds one of each primitive, for a scratch sign-off project.
-#
 # Every shape is drawn here; nothing of the kit's PCells or generators is used.
 # The helpers take and return um (db.DBox) and snap to the 5 nm grid. Each one
 # draws a shape that is clean in the kit's KLayout deck and in Magic's full DRC
@@ -22,7 +18,8 @@
 #    within 15 um of a tap of the other kind (Magic LU.2/LU.3). Rings are met1:
 #    signals leave them on met2 or above. Supplies leave a block on its ring.
 #  - Keep 2 um between the outer boxes of two blocks (nwell, rpm, capm spacing).
-#  - Ports: label(cell, net, metal, box) on the metal that the lead reaches.
+#  - Each block returns met3 pads on its top edge, net by net; the top cell
+#    runs them up to its met4 tracks and labels the ports there.
 
 import argparse
 import re
@@ -805,7 +802,7 @@ def self_test(folder):
 
 
 # ----------------------------------------------------------------------------
-# Bias block
+# lepif_bias
 # ----------------------------------------------------------------------------
 
 BIAS_BREAK = 0.34      # diffusion break between array segments

@@ -16,6 +16,7 @@ read at the edge was off by up to 2 mV, and the 60 um reading was one such case.
 
 Fix
 ---
-The wakeup bench now takes 0.5 ns steps, and the switch is 64 um wide (8 units of 8 um). C1 holds
-7.0 mV at that crossing and 0.1 to 5.4 mV at the five corners (schematic). The phase margin at the
-crossing moved by 0.1 degree.
+The wakeup bench now takes 0.5 ns steps, and the switch is 64 um wide (8 units of 8 um). On the
+schematic C1 then held 7.0 mV at that crossing, and the phase margin there moved by 0.1 degree. With
+the extracted op-amp C1 holds 7.6 mV at that crossing and 0.08 to 5.9 mV at the five corners (`signoff
+run` of crossings.toml and lepif.toml).

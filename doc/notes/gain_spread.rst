@@ -15,4 +15,5 @@ so it cannot show the spread between two parts.
 Fix
 ---
 The units are now 2.85 x 7.52 um, which the kit draws, and R2 is still one unit with R1 ten. The sigma
-over 40 seeds at tt is 0.058, 0.61 % of 9.52, and the own row gain_sigma holds it under 0.7 %.
+over 40 seeds at tt is 0.058, 0.61 % of 9.52, on the schematic, and 0.049 (0.52 %) with the extracted
+op-amp (`signoff run signoff/lepif.toml`). The own row gain_sigma holds it under 0.7 %.

@@ -22,19 +22,11 @@ Attempts
 --------
 1. Cc and Rz were swept with the loop and gbw benches at ff_cold, ss_hot and ff_hot (scratch runs of
    the same decks). Cc of 0.73 pF with Rz near 770 Ohm gives 222 MHz at ff_hot but 51.6 degrees of
-   phase margin at ff_cold, and 0.77 pF with Rz near 660 Ohm gives 211 MHz with 54.0 degrees. The GBW spread of 1.7 over the
-   corners does not fit between the two budgets with a constant reference current. The design keeps
-   Cc = 0.9 pF and Rz = 540 Ohm, and the row gbw stays in `signoff/pending`.
-
-2. With the mirror-node and bottom-plate loads of the review in place, the tail and every mirror
-   of the first stage were widened by 1.2 and 1.3 at the same gm/Id, with the output stage at 1.7 mA
-   and Rz swept from 5.5 to 7.5 um of length (scratch copies of the loop and gbw decks, schematic).
-   The GBW at ff_hot reached 217 and 235 MHz, but the phase margin fell to 47.6 and 41.3 degrees at
-   ff_cold and 48.8 and 43.4 degrees at the cold low-supply crossing. The first stage's wider mirrors
-   do not move their own poles, while the crossover rises toward them.
-3. Cc was cut to 0.77 pF (19.5 um) with the output stage at 1.7 and 1.95 mA and Rz at 4.5 and 5.5 um.
-   The GBW at ff_hot was 209 to 210 MHz, with 51.6 to 53.1 degrees at ff_cold and 50.9 to 52.0 at
-   the cold low-supply crossing.
+   phase margin at ff_cold, and 0.77 pF with Rz near 660 Ohm gives 211 MHz with 54.0 degrees. The GBW spread of 1.7
+   over the corners does not fit between the two budgets with a constant reference current. The design then
+   kept Cc = 0.9 pF and Rz = 540 Ohm.
+2. The first stage widened, doc/notes/gbw_attempt_2.rst.
+3. Cc cut with a stronger output stage, doc/notes/gbw_attempt_3.rst.
 
 Analysis
 --------
@@ -42,6 +34,7 @@ The GBW follows gm1, which falls from ff_cold to ff_hot by the ratio of the temp
 moderate inversion, 1.7 with the 10 uA reference fixed by the bench. A 220 MHz floor at ff_hot then
 puts about 375 MHz at ff_cold, where the mirror and output poles leave no 55 degrees of margin. A
 stronger-inversion pair would narrow the ratio to about 1.5 but needs about 0.2 V more of headroom,
-which the tail does not have at 1.62 V. With Rz near 800 Ohm and the stage at 1.5 mA the GBW is 181
-MHz at ff_hot and 226 to 313 MHz elsewhere (schematic). The row that the floor protects, f3db, is
-met at every corner and crossing (0.951 at worst), so the own row gbw stays listed as out of reach.
+which the tail does not have at 1.62 V. With the output stage at 1.5 mA and Rz near 610 Ohm the GBW of
+the extracted op-amp is 169 MHz at ff_hot, 209 MHz at ss_hot and 221 to 288 MHz at the other
+corners (`signoff run signoff/lepif.toml`). The row that the floor protects, f3db, is
+met at every corner and crossing (0.946 at worst, ss_hot), so the own row gbw stays listed as out of reach.

@@ -21,3 +21,6 @@ nominal delay near 130 ns, several times the charge of the undershoot. With PBIA
 (wakeup_kick.rst), RELB now falls 55 ns after release at tt and 36 to 86 ns over the five corners, with
 VOUT within 3 mV of VREF at tt (9.7 mV at ss_hot, the C1 switch drop) and 2.3 mV left on C1 (wakeup
 bench, schematic). The row c1_release holds this at every corner.
+
+With 5 pF on the bias line this delay fell to 9 to 29 ns, and the timer no longer copies the bias
+(release_timer.rst).

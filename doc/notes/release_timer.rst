@@ -17,8 +17,9 @@ parked near VSS.
 Fix
 ---
 The delay capacitor is now charged by a pfet_01v8 of 0.42/4.0 whose gate is PDI, so its current
-depends on VDD alone. RELB falls 143 ns after release at tt and 76 to 259 ns over the corners, with
-and without the 5 pF. PBIAS is decoupled to VDD by 2 pF instead of 1 pF, which the delay no longer
-depends on. With 5 pF on the line the summing node is within 0.8 mV of VREF at the RELB edge, VOUT
-stays at least 38 mV inside its range, and the wake-up settles in at most 1.19 us (wakeup bench, five
-corners, schematic). The own rows wakeup_line, follower_line and range_line hold these figures.
+depends on VDD alone. PBIAS is decoupled to VDD by 2 pF instead of 1 pF, which the delay no longer
+depends on. With the extracted op-amp (`signoff run signoff/lepif.toml`) RELB falls 152 ns after
+release at tt and 81 to 277 ns over the five corners, equal with and without the 5 pF. With the 5 pF
+the summing node is within 2.9 mV of VREF where RELB starts to fall, VOUT stays at least 137 mV inside
+its range, and the wake-up settles in at most 1.22 us. The own rows wakeup_line, follower_line and
+range_line hold these figures at the five corners and the crossings.

@@ -18,3 +18,6 @@ PBIAS is decoupled to VDD by 1 pF of MIM in lepif_bias. The peak of VOUT above V
 RELB is now 196 mV at tt and 147 to 385 mV over the five corners (wakeup bench, schematic), and the own
 row release_kick holds it under 500 mV. A 2 pF decoupling capacitor gave 112 mV at tt but delayed RELB
 by another 15 ns.
+
+With 5 pF on the bias line the kick left the output range again, and PBIAS is now decoupled by 2 pF
+(release_timer.rst).

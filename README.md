@@ -7,8 +7,9 @@ R1 (10 kOhm) in parallel with C1 (15.9 pF) give an inverting gain of R1/(R2 + 50
 node at the 0.8 V reference. The supply range is 1.62 to 1.98 V and the temperature range -40 to 125 C.
 
 A power-down pin cuts every bias current, parks both stages and shorts C1. On release the op-amp first
-settles as a unity-gain follower with C1 still shorted. A delay, timed by a copy of the bias current,
-then opens the C1 switch, so the filter always starts from VREF with C1 empty.
+settles as a unity-gain follower with C1 still shorted. A delay, timed by a long PMOS whose current
+depends on VDD alone, then opens the C1 switch, so the filter always starts from VREF with C1 empty,
+however long the bias lines take to recover.
 
 ## 1 Block diagram
 
@@ -32,12 +33,12 @@ The blocks are listed in the following table.
 
 | Cell            | Contents                                                                                   |
 |-----------------|--------------------------------------------------------------------------------------------|
-| lepif_bias      | IBIAS diode, PBIAS leg with 1 pF to VDD, VCP leg fed from NBIAS, VCN leg fed from PBIAS, footswitches, clamps |
+| lepif_bias      | IBIAS diode, PBIAS leg with 2 pF to VDD, VCP leg fed from NBIAS, VCN leg fed from PBIAS, footswitches, clamps |
 | lepif_ota       | nfet_01v8_lvt pair, cascoded PMOS mirrors with B = 2, cascoded NMOS 1:1 mirror, OUT1 park   |
-| lepif_stage2    | nfet_01v8 common source at 1.3 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz 540 Ohm (res_high_po) |
-| lepif_pdctl     | PD buffer, bias-timed release delay (RELB), nfet_01v8_lvt C1 switch 40/0.15                  |
-| lepif_opamp     | The four blocks above                                                                      |
-| lepif_network   | R2 and R1 as eleven equal res_high_po units, C1 as ten cap_mim_m3_1 units                    |
+| lepif_stage2    | nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz 610 Ohm (res_high_po) |
+| lepif_pdctl     | PD buffer, release timer (pfet_01v8 0.42/4.0 into 0.45 pF), RELB driver, nfet_01v8_lvt C1 switch 64/0.15 |
+| lepif_opamp     | The four blocks above, the drawn unit                                                     |
+| lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as ten cap_mim_m3_1 units |
 | lepif           | lepif_opamp and lepif_network, the macro                                                   |
 
 The ports of the macro are listed in the following table.
@@ -52,69 +53,119 @@ The ports of the macro are listed in the following table.
 | IBIAS | input     | 10 uA into the pin     | Reference current, sunk by an NMOS diode   |
 | PD    | input     | CMOS, active high      | Power-down, held high while VDD ramps      |
 
-## 2 Results
+## 2 Layout
 
-Every figure below comes from the schematic (hand-written cells with junction areas and estimated wire
-loads, no layout), run by `signoff run signoff/lepif.toml` at the five corners of the specification. The
-bench that prints each figure is named in the table. The tt column is the typical corner, and the last
-two columns give the worst value over the five corners and where it occurs.
+`layout/lepif_opamp.py`, a klayout.db script run by `make layout`, draws lepif_opamp into
+`build/gds/lepif_opamp.gds`. It reads every width, length and unit count from the SPICE lines of the
+four blocks, so that a re-size is a re-run. The input pair is a two-row common-centroid array with
+dummies in its own guard ring. The PMOS 1:2 mirror, the NMOS 1:1 mirror and the NBIAS array (the
+reference diode, the bias legs and the tail, 34 units of 5.24/1.0) are common-centroid arrays of equal
+units with dummies, and the output stage's load is 75 units of the PBIAS leg's 20 uA unit. The blocks
+sit side by side under a channel of met4 tracks, one a net, where every port is labelled. The cell is
+12,183 um2. `signoff run signoff/opamp.toml` finds it clean in the kit's KLayout deck and in Magic's
+full rules, matches it to the schematic with Magic and netgen, and extracts it with capacitance only.
+
+![Layout of lepif_opamp](doc/layout.png)
+
+## 3 Results
+
+Every figure below comes from `signoff run signoff/lepif.toml` at the five corners of the
+specification, with lepif_opamp extracted from its layout and lepif_network simulated from its
+schematic, unless the table says otherwise. The network is not drawn, so its bottom-plate load on VOUT
+(145 fF) is an estimate in its schematic. The tt column is the typical corner, and the last two columns
+give the worst value over the five corners and where it occurs. The command's own table says "met on
+the schematic" for these rows, and notes that lepif_network is simulated from its SPICE netlist.
 
 | Figure                                   | Bench     | tt        | Worst     | At       | Limit            |
 |------------------------------------------|-----------|-----------|-----------|----------|------------------|
-| Function error, two tones (%)            | function  | 0.74      | 1.01      | ss_hot   | 3 max            |
-| DC gain over R1/(R2 + 50 Ohm)            | dcgain    | 0.9994    | 0.9992    | ss_hot   | 0.99 to 1.01     |
-| f-3dB times 2 pi R1 C1                   | ac        | 0.962     | 0.950     | ss_hot   | 0.92 to 1.08     |
-| Settling, rising 0.8 V step (R1C1)       | step      | 4.86      | 4.96      | ss_hot   | 5.5 max          |
-| Settling, falling 0.8 V step (R1C1)      | step      | 4.86      | 4.96      | ss_hot   | 5.5 max          |
-| Phase margin, closed filter loop (deg)   | loop      | 67.7      | 60.2      | ff_cold  | 55 min           |
-| GBW of lepif_opamp at 10 MHz (MHz)       | gbw       | 239       | 181       | ff_hot   | 220 min (plan)   |
-| Wake-up, 40 mV held (us)                 | wakeup    | 0.82      | 1.06      | ff_hot   | 2 max            |
-| Active current I(VDD) + I(IBIAS) (mA)    | active    | 1.58      |           |          | 2.5 max, tt      |
-| Powered-down current (uA)                | pdcurrent | 0.0009    | 0.76      | ff_hot   | 5 max            |
-| Input offset sigma, 40 seeds (mV)        | offset    | 3.13      |           |          | 5 max, stretch   |
-| THD, 100 kHz, 0.8 Vpp (dB)               | thd       | -92.8     |           |          | -50 max, stretch |
-| Least saturation margin (mV)             | opmargin  | 81        | 71        | ss_cold  | 50 min (own)     |
-| Voltage on C1 at release (mV)            | wakeup    | 2.3       | 8.6       | ss_hot   | 10 max (own)     |
-| VOUT kick above VREF at release (mV)     | wakeup    | 196       | 385       | ff_hot   | 500 max (own)    |
+| Function error, two tones (%)            | function  | 0.80      | 1.08      | ss_hot   | 3 max            |
+| DC gain over R1/(R2 + 50 Ohm)            | dcgain    | 0.9993    | 0.9990    | ff_hot   | 0.99 to 1.01     |
+| f-3dB times 2 pi R1 C1                   | ac        | 0.959     | 0.946     | ss_hot   | 0.92 to 1.08     |
+| Settling, rising 0.8 V step (R1C1)       | step      | 4.89      | 4.98      | ss_hot   | 5.5 max          |
+| Settling, falling 0.8 V step (R1C1)      | step      | 4.89      | 4.99      | ss_hot   | 5.5 max          |
+| Phase margin, least of three levels (deg)| loop      | 71.1      | 64.0      | ff_cold  | 55 min           |
+| Wake-up, 40 mV held (us)                 | wakeup    | 0.92      | 1.21      | ss_cold  | 2 max            |
+| Active current I(VDD) + I(IBIAS) (mA)    | active    | 1.84      |           |          | 2.5 max, tt      |
+| Powered-down current (uA)                | pdcurrent | 0.001     | 0.99      | ff_hot   | 5 max            |
+| Input offset sigma, 40 seeds (mV)        | offset    | 3.69      |           |          | 5 max, stretch   |
+| THD, 100 kHz, 0.8 Vpp (dB)               | thd       | -89.6     |           |          | -50 max, stretch |
+| GBW of lepif_opamp at 10 MHz (MHz)       | gbw       | 222       | 169       | ff_hot   | 220 min (plan)   |
+| Gain sigma, 40 seeds                     | dcgain    | 0.049     |           |          | 0.0666 max (own) |
+| Voltage on C1 at release (mV)            | wakeup    | 0.58      | 5.9       | ss_cold  | 10 max (own)     |
+| VOUT kick above VREF at release (mV)     | wakeup    | 101       | 175       | ff_cold  | 500 max (own)    |
+| Wake-up, 5 pF on IBIAS (us)              | wakeup    | 0.92      | 1.22      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, 5 pF (mV)        | wakeup    | 2.4       | 2.9       | ff_hot   | 10 max (own)     |
+| VOUT inside its range, 5 pF (mV)         | wakeup    | 140       | 137       | ff_hot   | 0 min (own)      |
+| Least saturation margin (mV), schematic  | opmargin  | 81        | 71        | ss_cold  | 50 min (own)     |
+| Open-loop DC gain of lepif_opamp (dB)    | gbw       | 84.6      | 81.6      | ff_hot   | 70 min (own)     |
 
-The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.97 R1C1 at most). Two
-budgets of the plan are missed. The GBW at tt is 239 MHz against a budget of 265 MHz, and at ff_hot it
-is 181 MHz against the 220 MHz floor, while the f-3dB row that the floor protects is met there (0.963).
-The notes in `doc/notes/` give the cause, and `signoff/pending` lists the GBW row. The Verilog-A model,
-the layout of lepif_opamp, the planted faults and the datasheet are not built, so the row model_f3db has
-no figure and no row is yet judged with the extracted op-amp. Nothing is signed off.
+The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.995 R1C1 at most). The
+saturation margin needs device probes, which extraction renumbers, so `signoff run
+signoff/schematic.toml` takes it from the schematic. The open-loop DC gain is the own row of
+`signoff run signoff/opamp.toml`, on the extracted op-amp alone. The gbw bench's log lists the op-amp's
+poles and zeros.
 
-The plots below come from the same benches at tt (`make plots`).
+The crossings of the ranges (ss at 1.62 V with -40 C and low passives or 125 C and high passives, ff at
+1.62 V at -40 C and 125 C, tt with low and with high passives) are held to every row of the filter by
+`signoff run signoff/crossings.toml`, again with the extracted op-amp. Every row is met there, and the
+least phase margin, 61.8 degrees at ss, 1.62 V, -40 C with low passives, is held to its 57 degree
+budget. `make crossings` writes the figures to `doc/crossings.rst`.
+
+One budget of the plan is missed. The GBW is 169 MHz at ff_hot and 209 MHz at ss_hot against the
+220 MHz floor, which three recorded attempts could not reach without losing the phase margin at
+ff_cold (doc/notes/gbw_ff_hot.rst), while the f3db row that the floor protects is met at every corner
+and crossing. `signoff/pending` lists it as out of reach. The Verilog-A model, the planted faults, the
+power-down records and the datasheet are not built, so the row model_f3db has no figure. Nothing is
+signed off.
+
+The plots below come from the same benches at tt with the extracted op-amp (`make plots`).
 
 ![Filter response](doc/ac_tt.png)
 ![Wake-up](doc/wakeup_tt.png)
 ![Loop gain](doc/loop_tt.png)
 
-## 3 Use
+## 4 Use
 
-Two commands serve everyday work.
+The commands below serve everyday work.
 
-| Command     | What it does                                                                          |
-|-------------|---------------------------------------------------------------------------------------|
-| `make`      | Builds the gm/Id tables and runs the function bench at the typical corner              |
-| `make test` | Builds the tables, runs pytest, prints `signoff/pending` and runs `signoff run` whole  |
+| Command          | What it does                                                                          |
+|------------------|---------------------------------------------------------------------------------------|
+| `make`           | Builds the gm/Id tables and the layout, and runs the function bench at the typical corner |
+| `make test`      | Builds the tables and the layout, runs pytest, prints `signoff/pending` and runs `signoff run` on every configuration |
+| `make layout`    | Writes `build/gds/lepif_opamp.gds`                                                    |
+| `make crossings` | Runs the crossings configuration and writes `doc/crossings.rst`                       |
+| `make plots`     | Renews the plots and the layout picture in `doc/`                                     |
 
-`make plots` renews the plots above, and `python3 -m lepif.gmid lookup nfet_01v8_lvt 15 1.0 50u`
-reads a width from the tables while sizing.
+`python3 -m lepif.gmid lookup nfet_01v8_lvt 15 1.0 50u` reads a width from the tables while sizing,
+and `signoff sim signoff/lepif.toml BENCH --corner tt` runs one bench at one corner.
 
-## 4 Design flow
+The sign-off configurations are listed in the following table.
 
-Every MOS line in `cells/` carries its gm/Id, its drain current and the table's Id/W beside it, and
-`tests/test_sizing.py` holds each width to the tables within 5 %. The tables are written by
-`python3 -m lepif.gmid` from ngspice sweeps of nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt and 27 C.
-Switches and logic are marked as such with their reason. The benches in `benches/` are plain ngspice
-decks around a shared fixture (50 Ohm source, 2 pF load, VREF and PD through 1 kOhm, IBIAS from a
-pfet_01v8 mirror), and `lepif/post.py` turns each run folder into figures with the measurements of
-`lepif/measure.py`. R1, R2 and C1 are read from the very instances of each run.
+| Configuration            | Kind   | Holds                                                                 |
+|--------------------------|--------|-----------------------------------------------------------------------|
+| `signoff/lepif.toml`     | models | Every locked row and the own rows, with lepif_opamp extracted          |
+| `signoff/opamp.toml`     | analog | DRC, LVS and extraction of lepif_opamp, and its open-loop DC gain       |
+| `signoff/crossings.toml` | models | The rows of the filter at the six crossings, with lepif_opamp extracted |
+| `signoff/schematic.toml` | models | The saturation margin, which needs device probes, on the schematic      |
 
-## 5 Tools
+`signoff/benches.toml` holds the cells and benches that the three models configurations share.
 
-The project needs ngspice 45, Python 3.11 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and
-the sign-off command `signoff`, which judges every row against `signoff/lepif.limits.toml`. The last
-line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs what is
-missing and runs `make test`. The plots need matplotlib.
+## 5 Design flow
+
+Every MOS line in `cells/` carries its gm/Id, its drain current and the table's Id/W beside it, with the
+number of equal fingers that the layout draws (`units N`), and `tests/test_sizing.py` holds each width
+to the tables within 5 %. The tables are written by `python3 -m lepif.gmid` from ngspice sweeps of
+nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt and 27 C. Switches and logic are marked as such with their
+reason. The benches in `benches/` are plain ngspice decks around a shared fixture (50 Ohm source, 2 pF
+load, VREF and PD through 1 kOhm, IBIAS from a pfet_01v8 mirror), and `lepif/post.py` turns each run
+folder into figures with the measurements of `lepif/measure.py`. R1, R2 and C1 are read from the very
+instances of each run. The drawn blocks carry no wire-load estimates, since their extraction gives
+them.
+
+## 6 Tools
+
+The project needs ngspice 45, Python 3.11 with numpy and pytest, KLayout's Python module (under
+`$PYTHON_EXE`), Magic and netgen, the sky130A PDK under `$PDK_ROOT`, and the sign-off command
+`signoff`, which judges every row against the limits of its configuration. The last line of `signoff
+run` is its verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs what is missing and runs
+`make test`. The plots need matplotlib.
