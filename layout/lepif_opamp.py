@@ -111,6 +111,11 @@ def _up(value, step=GRID):
     return -(-value // step) * step
 
 
+def snap(value):
+    """um up to the 10 nm placement grid."""
+    return _up(nm(value), 2 * GRID) / 1000
+
+
 def layer(cell, name):
     """The layout's index of a named layer, label ("met1.label") or pin ("met1.pin")."""
     base, _, kind = name.partition(".")
@@ -309,6 +314,14 @@ def via_stack(cell, lower, upper, box, grow=True):
     False. Returns the upper pad (um). From poly it adds npc; keep such a licon
     0.19 um off diff."""
     return um(*_via_stack(cell, lower, upper, _nmbox(box), grow))
+
+
+def trunk_tap(cell, lower, trunk, box):
+    """Vias from a lower-metal box up to a met3 trunk where the two overlap."""
+    cross = trunk & box
+    if cross.empty() or cross.width() <= 0 or cross.height() <= 0:
+        raise ValueError(f"trunk {trunk} misses {box}")
+    via_stack(cell, lower, "met3", cross, grow=False)
 
 
 def wire(cell, metal, path, width=None):
@@ -814,11 +827,6 @@ BIAS_CLEAR = 2.0       # met4 below the top edge
 BIAS_TRACKS = {"ts": 0, "tail": 2, "sb1": 3, "PBIAS": 4, "sb0": 5, "IBIAS": 6, "sb2": 7, "VCP": 8}
 
 
-def _bias_snap(value):
-    """um rounded up to the 10 nm row grid."""
-    return _up(nm(value), 2 * GRID) / 1000
-
-
 def _bias_probe(devices, pattern=None, **options):
     """The Row that mos() draws for these arguments at the origin, in a scratch layout."""
     scratch = new_layout()
@@ -885,25 +893,25 @@ def draw_bias(layout):
     lower = [item for item in lower if item[1]]
     array = [_bias_segments(cell, 0.0, lower)]
     below = array[0][0].diff.bottom - min(row.box.bottom for row in array[0])
-    strip_y = _bias_snap(max(row.box.top for row in array[0]) + 0.4)
-    upper_y = _bias_snap(strip_y + 0.29 + 0.4 + below)
+    strip_y = snap(max(row.box.top for row in array[0]) + 0.4)
+    upper_y = snap(strip_y + 0.29 + 0.4 + below)
     array.append(_bias_segments(cell, upper_y, lower[::-1]))
     array_right = max(row.box.right for row in array[1])
 
     # VCN diode, VCN clamp and the pfet rows
-    top_y = _bias_snap(max(row.box.top for row in array[1]) + 1.8)
+    top_y = snap(max(row.box.top for row in array[1]) + 1.8)
     clamp_n = mos(cell, 0, top_y, dev["XCN3"])
-    diode_n = mos(cell, _bias_snap(clamp_n.box.right + 0.6), top_y, dev["XMN3"], dummies=1)
+    diode_n = mos(cell, snap(clamp_n.box.right + 0.6), top_y, dev["XMN3"], dummies=1)
     mirror, cascode = dev["XMP1"], dev["XMP3"]
-    x = _bias_snap(diode_n.box.right + 1.5)
+    x = snap(diode_n.box.right + 1.5)
     family = []
     for device, count in ((mirror, mirror.units - mirror.units // 2), (cascode, cascode.units),
                           (mirror, mirror.units // 2)):
         segment = mos(cell, x, top_y, device, "A" * count, dummies=1, whole=False)
         family.append(segment)
         x = segment.diff.right + BIAS_BREAK
-    clamps_p = mos(cell, _bias_snap(x + 0.3), top_y, [dev["XCP1"], dev["XCP2"]], "AB")
-    diode_p = mos(cell, _bias_snap(clamps_p.diff.right + 0.6), top_y, dev["XMP2"], dummies=1)
+    clamps_p = mos(cell, snap(x + 0.3), top_y, [dev["XCP1"], dev["XCP2"]], "AB")
+    diode_p = mos(cell, snap(clamps_p.diff.right + 0.6), top_y, dev["XMP2"], dummies=1)
     pfets = family + [clamps_p, diode_p]
     # one psdm box over the pfet rows, as for the nsdm of the array
     rect(cell, "psdm", um(*_grow(_join(*(_nmbox(row.diff) for row in pfets)), IMPLANT)))
@@ -913,17 +921,17 @@ def draw_bias(layout):
     columns = {"PDI": clamp_n.diff.center().x, "VCN": diode_n.diff.center().x,
                "PBIAS": family[len(family) // 2].diff.center().x,
                "PDB": clamps_p.diff.center().x, "VCP": diode_p.diff.center().x}
-    columns["IBIAS"] = _bias_snap(nring.box.right + 1.0)
+    columns["IBIAS"] = snap(nring.box.right + 1.0)
     columns["tail"] = columns["IBIAS"] + BIAS_PITCH
-    switch_top = _bias_snap(array[0][0].diff.bottom - 1.4)
-    x = _bias_snap(columns["tail"] + 1.2)
+    switch_top = snap(array[0][0].diff.bottom - 1.4)
+    x = snap(columns["tail"] + 1.2)
     switches = []
     for devices, pattern in (([dev["XS0"]], None), ([dev["XSB1"], dev["XSB2"]], "AAB"),
                              ([dev["XSB0"]], None)):
         height = _bias_probe(devices, pattern).diff.height()
         switch = mos(cell, x, switch_top - height, devices, pattern)
         switches.append(switch)
-        x = _bias_snap(switch.diff.right + 0.8)
+        x = snap(switch.diff.right + 0.8)
     columns["ts"] = switches[0].diff.center().x
     columns["sb1"], columns["sb2"] = (switches[1].stripes(net)[0].center().x for net in ("sb1", "sb2"))
     columns["sb0"] = switches[2].stripes("sb0")[0].center().x
@@ -931,7 +939,7 @@ def draw_bias(layout):
     # decoupling MIM right of the transistors
     cap = dev["XCPB"]
     bottom = min(row.box.bottom for row in switches)
-    plate = mim(cell, _bias_snap(array_right + 1.5), bottom, cap.w, cap.l)
+    plate = mim(cell, snap(array_right + 1.5), bottom, cap.w, cap.l)
     ring_width = 0.2 + 0.29 + IMPLANT / 1000
     inner_top = max(nring.box.top + 1.0, plate.box.top + BIAS_CLEAR - ring_width)
     extent = cell.dbbox()
@@ -1004,11 +1012,11 @@ def draw_bias(layout):
 
     # VDD pads on the n ring and the MIM bottom plate
     side = nring.sides[1]
-    x = _bias_snap(side.left + 0.3)
+    x = snap(side.left + 0.3)
     ring_pad = db.DBox(x, side.bottom, x + BIAS_SUPPLY, top)
     via_stack(cell, "met1", "met3", db.DBox(x, side.bottom, x + BIAS_SUPPLY, side.top))
     rect(cell, "met3", ring_pad)
-    x = _bias_snap(plate.box.left + 0.5)
+    x = snap(plate.box.left + 0.5)
     plate_pad = rect(cell, "met3", db.DBox(x, plate.box.top - 0.5, x + BIAS_SUPPLY, top))
     level = top - 1.5
     rect(cell, "met2", db.DBox(ring_pad.left, level - 0.25, plate_pad.right, level + 0.25))
@@ -1019,7 +1027,7 @@ def draw_bias(layout):
     # VSS pads on the ring
     side = ring.sides[1]
     ports["VSS"] = []
-    for x in (_bias_snap(columns["tail"] + 1.2), _bias_snap(array_right - BIAS_SUPPLY - 0.5)):
+    for x in (snap(columns["tail"] + 1.2), snap(array_right - BIAS_SUPPLY - 0.5)):
         via_stack(cell, "met1", "met3", db.DBox(x, side.bottom, x + BIAS_SUPPLY, side.top))
         ports["VSS"].append(rect(cell, "met3", db.DBox(x, top - BIAS_PAD, x + BIAS_SUPPLY, top)))
 
@@ -1314,19 +1322,6 @@ STAGE2_SIGNAL = 1.0       # met3 OUT1 and PBIAS trunks
 STAGE2_CLEAR = 1.4        # met3 above capm (1.34 um rule)
 
 
-def _stage2_tap(cell, lower, trunk, box):
-    """Vias from a lower-metal box up to a met3 trunk where the two overlap."""
-    cross = trunk & box
-    if cross.empty() or cross.width() <= 0 or cross.height() <= 0:
-        raise ValueError(f"trunk {trunk} misses {box}")
-    via_stack(cell, lower, "met3", cross, grow=False)
-
-
-def _stage2_snap(value):
-    """um up to the 10 nm placement grid."""
-    return _up(nm(value), 10) / 1000
-
-
 def draw_stage2(layout):
     """The output stage "lepif_stage2": XM9, XM10, Rz and Cc. Returns (cell, ports),
     ports being met3 pads on the top edge by net."""
@@ -1337,11 +1332,11 @@ def draw_stage2(layout):
 
     # Miller capacitor
     cap = mim(cell, 1.0, 1.0, cc.w, cc.l)
-    base = _stage2_snap(cap.body.top + STAGE2_CLEAR)
+    base = snap(cap.body.top + STAGE2_CLEAR)
 
     # common source and Rz
     nrow = mos(cell, 1.5, base, m9)
-    res = res_high_po(cell, _stage2_snap(nrow.box.right + 1.5), base, rz.w, rz.l)
+    res = res_high_po(cell, snap(nrow.box.right + 1.5), base, rz.w, rz.l)
     n_vss = strap(cell, nrow.stripes("VSS"), nrow.diff.bottom + 0.1 + STAGE2_STRAP / 2,
                   width=STAGE2_STRAP)
     n_out = strap(cell, nrow.stripes("OUT"), nrow.diff.top - 0.2 - STAGE2_SINK / 2,
@@ -1357,9 +1352,9 @@ def draw_stage2(layout):
     # XM10 is split over two rows. Its finger stays at w/units, as in the bias block.
     lower = (m10.units + 1) // 2
     well = NWELL / 1000
-    y = _stage2_snap(max(nrow.box.top, res.box.top) + 1.0 + 0.77 + well)
+    y = snap(max(nrow.box.top, res.box.top) + 1.0 + 0.77 + well)
     prows = [mos(cell, 2.15, y, m10, "A" * lower, whole=False)]
-    y = _stage2_snap(prows[0].box.top + 0.3 + well)
+    y = snap(prows[0].box.top + 0.3 + well)
     prows.append(mos(cell, 2.15, y, m10, "A" * (m10.units - lower), whole=False))
     p_vdd = [strap(cell, row.stripes("VDD"), row.diff.bottom + 0.1 + STAGE2_STRAP / 2,
                    width=STAGE2_STRAP) for row in prows]
@@ -1368,15 +1363,15 @@ def draw_stage2(layout):
     nring = guard_ring(cell, prows[0].box + prows[1].box, "n", gap=0.3)
 
     # p ring
-    width = _stage2_snap(max(nring.box.right, cap.box.right) + 0.6 + STAGE2_RING)
-    height = _stage2_snap(nring.box.top + 0.6 + STAGE2_RING)
+    width = snap(max(nring.box.right, cap.box.right) + 0.6 + STAGE2_RING)
+    height = snap(nring.box.top + 0.6 + STAGE2_RING)
     pring = guard_ring(cell, Box(STAGE2_RING, STAGE2_RING, width - STAGE2_RING,
                                  height - STAGE2_RING), "p")
     top = pring.box.top
 
     # met3 trunks down from the top edge
     def trunk(left, wide, bottom):
-        left = _stage2_snap(left)
+        left = snap(left)
         return rect(cell, "met3", Box(left, min(bottom, top - STAGE2_PAD), left + wide, top))
 
     gate = nrow.gate("OUT1")[0]
@@ -1399,34 +1394,34 @@ def draw_stage2(layout):
 
     # supplies
     for bar in trunks["VSS"]:
-        _stage2_tap(cell, "met2", bar, n_vss)
-        _stage2_tap(cell, "met1", bar, pring.sides[1])
+        trunk_tap(cell, "met2", bar, n_vss)
+        trunk_tap(cell, "met1", bar, pring.sides[1])
     for bar in trunks["VDD"]:
         for strip in p_vdd:
-            _stage2_tap(cell, "met2", bar, strip)
-        _stage2_tap(cell, "met1", bar, nring.sides[1])
+            trunk_tap(cell, "met2", bar, strip)
+        trunk_tap(cell, "met1", bar, nring.sides[1])
 
     # PBIAS
     for row in prows:
-        _stage2_tap(cell, "met1", trunks["PBIAS"][0], row.gate("PBIAS")[0])
+        trunk_tap(cell, "met1", trunks["PBIAS"][0], row.gate("PBIAS")[0])
 
     # OUT
     out = trunks["OUT"][0]
     for strip in p_out:
-        _stage2_tap(cell, "met2", out, strip)
+        trunk_tap(cell, "met2", out, strip)
     reach = wire(cell, "met2", Box(n_out.left, n_out.bottom, out.right, n_out.top))[0]
-    _stage2_tap(cell, "met2", out, reach)
+    trunk_tap(cell, "met2", out, reach)
     drop = Box(cap.b.left, out.bottom, cap.b.right, out.bottom + 1.0)
     via_stack(cell, "met3", "met4", drop, grow=False)
     wire(cell, "met4", Box(cap.b.left, cap.b.top - 1.0, cap.b.right, drop.top))
 
     # OUT1
     feed = trunks["OUT1"][0]
-    _stage2_tap(cell, "met1", feed, res.b)
+    trunk_tap(cell, "met1", feed, res.b)
     stub = via_stack(cell, "met1", "met2", Box(gate.right - 0.4, gate.bottom, gate.right, gate.top))
     link = wire(cell, "met2", Box(stub.left, stub.center().y - 0.25, feed.right,
                                   stub.center().y + 0.25))[0]
-    _stage2_tap(cell, "met2", feed, link)
+    trunk_tap(cell, "met2", feed, link)
 
     ports = {net: [Box(bar.left, top - STAGE2_PAD, bar.right, top) for bar in bars]
              for net, bars in trunks.items()}
@@ -1451,19 +1446,6 @@ PDCTL_COLUMNS = (("XIN1", "XIP1"), ("XIN2", "XIP2"), ("XRD", "XMD"),
                  ("XIN3", "XIP3"), ("XIN4", "XIP4"), ("XIN5", "XIP5"))
 
 
-def _pdctl_tap(cell, lower, trunk, box):
-    """Vias from a lower-metal box up to a met3 trunk where the two overlap."""
-    cross = trunk & box
-    if cross.empty() or cross.width() <= 0 or cross.height() <= 0:
-        raise ValueError(f"trunk {trunk} misses {box}")
-    via_stack(cell, lower, "met3", cross, grow=False)
-
-
-def _pdctl_snap(value):
-    """um up to the 10 nm placement grid."""
-    return _up(nm(value), 10) / 1000
-
-
 def draw_pdctl(layout):
     """The power-down control "lepif_pdctl": PD buffer, release timer and delay
     capacitor, RELB chain and the C1 switch XSW. Returns (cell, ports), ports
@@ -1482,13 +1464,13 @@ def draw_pdctl(layout):
     cap = mim(cell, 1.0, 1.0, xcd.w, xcd.l)
 
     # row heights and channel tracks
-    rail_y = _pdctl_snap(cap.body.top + PDCTL_CLEAR)
-    ny = _pdctl_snap(rail_y + 0.29 + 0.7)
+    rail_y = snap(cap.body.top + PDCTL_CLEAR)
+    ny = snap(rail_y + 0.29 + 0.7)
     n_top = max(extent(n, "top").top for n, _ in PDCTL_COLUMNS)
-    tracks = [_pdctl_snap(ny + n_top + 0.5)]
-    tracks.append(_pdctl_snap(tracks[0] + PDCTL_TRACK))
+    tracks = [snap(ny + n_top + 0.5)]
+    tracks.append(snap(tracks[0] + PDCTL_TRACK))
     p_low = min(extent(p, "bottom").bottom for _, p in PDCTL_COLUMNS)
-    py = _pdctl_snap(tracks[1] + 0.65 + 0.77 - p_low)
+    py = snap(tracks[1] + 0.65 + 0.77 - p_low)
 
     # inverter columns
     # Each nfet sits under its pfet with both drains on one x, where one met3
@@ -1499,9 +1481,9 @@ def draw_pdctl(layout):
         nfet, pfet = dev[n_name], dev[p_name]
         shift = nfet.l - pfet.l
         n_box, p_box = extent(n_name, "top"), extent(p_name, "bottom")
-        x = _pdctl_snap(max(right + PDCTL_GAP - p_box.left,
+        x = snap(max(right + PDCTL_GAP - p_box.left,
                             right + PDCTL_GAP - n_box.left + shift))
-        nrow = mos(cell, _pdctl_snap(x - shift), ny, nfet, gates={n_name: "top"})
+        nrow = mos(cell, snap(x - shift), ny, nfet, gates={n_name: "top"})
         prow = mos(cell, x, py, pfet, gates={p_name: "bottom"})
         if abs(nrow.stripes(nfet.d)[0].center().x - prow.stripes(pfet.d)[0].center().x) > 1e-6:
             raise ValueError(f"{n_name} and {p_name} drains are not on one x")
@@ -1519,14 +1501,14 @@ def draw_pdctl(layout):
 
     # C1 switch, gate bar on the lower track
     xsw = dev["XSW"]
-    switch = mos(cell, _pdctl_snap(max(nring.box.right, right) + 1.2),
-                 _pdctl_snap(tracks[0] + 0.29), xsw, gates={xsw.name: "bottom"})
+    switch = mos(cell, snap(max(nring.box.right, right) + 1.2),
+                 snap(tracks[0] + 0.29), xsw, gates={xsw.name: "bottom"})
     sw_source = strap(cell, switch.stripes(xsw.s), switch.diff.top - 0.7, width=1.0)
     sw_drain = strap(cell, switch.stripes(xsw.d), switch.diff.top - 2.2, width=1.0)
 
     # p ring
-    width = _pdctl_snap(max(switch.box.right, cap.box.right) + 0.6 + PDCTL_RING)
-    height = _pdctl_snap(max(nring.box.top, switch.box.top) + 0.6 + PDCTL_RING)
+    width = snap(max(switch.box.right, cap.box.right) + 0.6 + PDCTL_RING)
+    height = snap(max(nring.box.top, switch.box.top) + 0.6 + PDCTL_RING)
     pring = guard_ring(cell, Box(PDCTL_RING, PDCTL_RING, width - PDCTL_RING,
                                  height - PDCTL_RING), "p")
     top = pring.box.top
@@ -1571,8 +1553,8 @@ def draw_pdctl(layout):
     def riser(x, wide, bottom, upto=None):
         if upto is None:
             bottom, upto = min(bottom, top - PDCTL_PAD), top
-        return rect(cell, "met3", Box(_pdctl_snap(x - wide / 2), bottom,
-                                      _pdctl_snap(x + wide / 2), upto))
+        return rect(cell, "met3", Box(snap(x - wide / 2), bottom,
+                                      snap(x + wide / 2), upto))
 
     first = columns[0][0]
     ports = {first.g: [riser(PDCTL_RING + 0.9, PDCTL_SIGNAL, tracks[0] - 0.4)]}
@@ -1587,8 +1569,8 @@ def draw_pdctl(layout):
             feeds[nfet.d] = riser(x, PDCTL_NODE, low.bottom, high.top)
     ports[xsw.s] = [riser(switch.diff.left + 0.9, PDCTL_SIGNAL, sw_source.bottom)]
     ports[xsw.d] = [riser(switch.diff.left + 2.9, PDCTL_SIGNAL, sw_drain.bottom)]
-    _pdctl_tap(cell, "met2", ports[xsw.s][0], sw_source)
-    _pdctl_tap(cell, "met2", ports[xsw.d][0], sw_drain)
+    trunk_tap(cell, "met2", ports[xsw.s][0], sw_source)
+    trunk_tap(cell, "met2", ports[xsw.d][0], sw_drain)
 
     # supply trunks between PDI and the switch
     start = ports[PDCTL_OUTPUTS[-1]][0].right + 0.8 + PDCTL_SUPPLY / 2
@@ -1596,7 +1578,7 @@ def draw_pdctl(layout):
     for k, net in enumerate(("VSS", "VDD", "VDD", "VSS")):
         side = vdd_rail if net == "VDD" else pring.sides[1]
         bar = riser(start + k * pitch, PDCTL_SUPPLY, side.bottom)
-        _pdctl_tap(cell, "met1", bar, side)
+        trunk_tap(cell, "met1", bar, side)
         ports.setdefault(net, []).append(bar)
 
     # channel hops, each output to the next gate on alternating tracks
@@ -1610,7 +1592,7 @@ def draw_pdctl(layout):
         via_stack(cell, "met1", "met2", Box(target.left, max(target.bottom, y - 0.15),
                                             target.right, min(target.top, y + 0.15)))
         wire(cell, "met2", [(x, y), (target.center().x, y)], 0.3)
-        _pdctl_tap(cell, "met2", source, Box(x - 0.25, y - 0.15, x + 0.25, y + 0.15))
+        trunk_tap(cell, "met2", source, Box(x - 0.25, y - 0.15, x + 0.25, y + 0.15))
 
     ports = {net: [Box(bar.left, top - PDCTL_PAD, bar.right, top) for bar in bars]
              for net, bars in ports.items()}
