@@ -23,3 +23,8 @@ release at tt and 81 to 277 ns over the five corners, equal with and without the
 the summing node is within 2.9 mV of VREF where RELB starts to fall, VOUT stays at least 137 mV inside
 its range, and the wake-up settles in at most 1.22 us. The own rows wakeup_line, follower_line and
 range_line hold these figures at the five corners and the crossings.
+
+The follower error was first read at the middle of the RELB edge. With the extracted op-amp that point
+caught the edge itself, coupled through the 64 um C1 switch: the summing node stood 0.5 mV from VREF
+just before the edge and 8.8 mV away at its middle at ff_cold. The bench now reads the follower where
+RELB falls through 90 % of VDD, and the own row c1_release still reads C1 at the middle of the edge.
