@@ -13,8 +13,8 @@ Removing every extracted wiring capacitor from the netlist gave back only 5 degr
 themselves were the difference. The row ends of the input cross-quad (ABBA over BAAB, one finger a
 unit) fell on d1 and d2, and the one-finger cascode islands ended on d1, d2, n6 and OUT1. Each end
 carried a dummy shorted to its end net, so the PMOS mirror node d1 held two lvt dummies of 7.79/1.0
-and two PMOS dummies of 11.56/0.28, near 200 fF of gate and junction, and its pole fell to the
-crossover.
+and two PMOS dummies of 11.56/0.28, by hand estimate near 200 fF of gate and junction, and its
+pole fell toward the crossover.
 
 Fix
 ---
