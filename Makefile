@@ -8,9 +8,9 @@ SIGNOFF    ?= signoff
 CONFIG     := signoff/lepif.toml
 CONFIGS    := signoff/lepif.toml signoff/opamp.toml signoff/crossings.toml signoff/schematic.toml
 
-.PHONY: all tables layout function test pytest signoff pending crossings plots clean
+.PHONY: all tables layout model function test pytest signoff pending crossings plots clean
 
-all: tables layout function
+all: tables layout model function
 
 # ----------------------------------------------------------------------------
 # gm/Id tables and layout
@@ -23,6 +23,18 @@ layout:
 	$(PYTHON_EXE) layout/lepif_opamp.py
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+
+OPENVAF ?= openvaf
+
+model: build/model/lepif_opamp.osdi
+
+build/model/lepif_opamp.osdi: model/lepif_opamp.va
+	mkdir -p build/model
+	$(OPENVAF) model/lepif_opamp.va -o $@
+
+# ----------------------------------------------------------------------------
 # Typical function bench
 # ----------------------------------------------------------------------------
 
@@ -33,7 +45,7 @@ function: layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: tables layout pytest pending signoff
+test: tables layout model pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

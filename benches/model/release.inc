@@ -1,0 +1,19 @@
+* ============================================================================
+* release.inc  filter release from power-down with 40 mV held
+* ============================================================================
+
+.include ../fixture.inc
+
+VS     vsrc   0      dc 0.84
+VP     pdsrc  0      dc 0   pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+
+XOPAMP   vdd 0 sum vref vout ibias pd   amp
+XNETWORK vin sum vout 0              lepif_network
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 1n 2u 0 0.5n
+wrdata release.txt v(vout)
+.endc
