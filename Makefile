@@ -8,7 +8,7 @@ SIGNOFF    ?= signoff
 CONFIG     := signoff/lepif.toml
 CONFIGS    := signoff/lepif.toml signoff/opamp.toml signoff/crossings.toml signoff/schematic.toml
 
-.PHONY: all tables layout model function test pytest signoff pending crossings plots clean
+.PHONY: all tables layout model function test pytest signoff pending crossings plots datasheet clean
 
 all: tables layout model function
 
@@ -67,6 +67,16 @@ crossings: layout
 
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# The datasheet's tables come from a whole run of lepif.toml and from the noise
+# and PSRR benches at every corner.
+datasheet: layout model
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(SIGNOFF) sim $(CONFIG) noise -j 4 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) psrr -j 4 || status=1; \
+	$(PYTHON) doc/datasheet.py || status=1; exit $$status
+
+include mk/records.mk mk/model_records.mk
 
 clean:
 	rm -rf build

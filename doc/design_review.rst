@@ -90,13 +90,13 @@ The findings are listed in the following table.
    * - F10
      - minor
      - A PD pulse of a few ns empties C1, and with PD low during a supply ramp RELB fires early.
-     - The datasheet states the least PD pulse and that PD is held high while VDD ramps.
-     - Runs pd_glitch and supply_ramp are not built yet (pending).
+     - The datasheet states the least PD pulse, 20 ns, and that PD is held high until VDD reaches 1.62 V.
+     - Records `make pd-glitch` and `make supply-ramp`, section 8 of the datasheet.
    * - F11
      - minor
      - The slew figure of 250 V/us was wrong and protected no row.
      - 2 x 100 uA / 0.9 pF = 222 V/us. The settling rows rest on GBW.
-     - The model bench that extracts slew is not built yet (pending: model).
+     - The model bench fits the slew at every corner, given in section 11 of the datasheet.
    * - F12
      - rejected
      - A triode MOS Rz biased from a replica cannot be biased at ss_cold and 1.62 V.

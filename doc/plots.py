@@ -22,11 +22,16 @@ DOC    = ROOT / "doc"
 NETLIST = "extracted op-amp"
 
 
-def simulate(bench):
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+
+def simulate(bench, corners=("tt",)):
     out = RUNS / bench
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", str(out.relative_to(ROOT))],
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", "2",
+                    "--out", str(out.relative_to(ROOT))],
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    return out / "spec" / bench / "tt"
+    folders = {corner: out / "spec" / bench / corner for corner in corners}
+    return folders if len(corners) > 1 else folders["tt"]
 
 
 def caption(axes, text):
@@ -39,15 +44,33 @@ def caption(axes, text):
 # ------------------------------------------------------------------------------
 
 def ac():
-    data = measure.read_wrdata(simulate("ac") / "ac.txt")
-    freq, gain = data["frequency"], data["v(vout)"]
+    folders = simulate("ac", CORNERS)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.semilogx(freq, 20 * np.log10(np.abs(gain)))
+    for corner, folder in folders.items():
+        data = measure.read_wrdata(folder / "ac.txt")
+        axes.semilogx(data["frequency"], 20 * np.log10(np.abs(data["v(vout)"])), label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("VOUT / VS (dB)")
-    caption(axes, f"Filter response, tt, {NETLIST} (ac bench)")
+    axes.legend(fontsize=7)
+    caption(axes, f"Filter response, five corners, {NETLIST} (ac bench)")
     figure.tight_layout()
-    figure.savefig(DOC / "ac_tt.png")
+    figure.savefig(DOC / "ac_corners.png")
+
+
+# ------------------------------------------------------------------------------
+# Step
+# ------------------------------------------------------------------------------
+
+def step():
+    data = measure.read_wrdata(simulate("step") / "step.txt")
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(data["time"] * 1e6, data["v(vout)"])
+    axes.set_xlim(3.5, 12)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    caption(axes, f"0.8 V output steps, tt, {NETLIST} (step bench)")
+    figure.tight_layout()
+    figure.savefig(DOC / "step_tt.png")
 
 
 # ------------------------------------------------------------------------------
@@ -108,6 +131,6 @@ def layout():
 
 
 if __name__ == "__main__":
-    for plot in (ac, wakeup, loop, layout):
+    for plot in (ac, step, wakeup, loop, layout):
         plot()
     sys.exit(0)

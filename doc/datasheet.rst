@@ -1,0 +1,313 @@
+===============
+LEPIF datasheet
+===============
+
+First-order active RC low-pass filter macro, SKY130, 1.8 V devices
+
+1 Description
+=============
+
+LEPIF is a first-order active RC low-pass filter for the channel-select baseband of a narrowband
+zero-IF receiver. An input resistor R2 of 1 kOhm and a feedback network of R1 (10 kOhm) in parallel
+with C1 (15.9 pF) around a two-stage Miller op-amp give an inverting gain of R1/(R2 + 50 Ohm) = 9.52
+from a 50 Ohm source, and a corner of 1/(2 pi R1 C1) = 1.00 MHz. The op-amp holds the summing node at
+a 0.8 V reference. R1 and R2 are res_high_po units of one size, so the gain rests on a ratio, and C1
+is ten cap_mim_m3_1 units.
+
+A power-down pin cuts every bias current, parks both stages and shorts C1 with a MOS switch. On
+release the op-amp first settles as a unity-gain follower with C1 still shorted. A delay timed by a
+long PMOS, whose current depends on VDD alone, then opens the switch, so the filter always starts
+from VREF with C1 empty.
+
+The features below are figures of `signoff run` on signoff/lepif.toml and
+signoff/crossings.toml, with the op-amp extracted:
+
+* Gain of 9.52 (19.6 dB) within 1 % of R1/(R2 + 50 Ohm) at every corner
+* -3 dB frequency within 8 % of 1/(2 pi R1 C1) at every corner
+* Phase margin above 61 degrees in the closed filter loop at every corner and crossing
+* Wake-up to 1 % within 1.31 us of power-down release at every corner and crossing
+* 1.84 mA active at tt, and at most 1 uA powered down
+* 1.62 to 1.98 V, -40 to 125 C
+* Verilog-A model of the op-amp, fitted at each corner from the extracted layout
+
+2 Block diagram
+===============
+
+The macro consists of the op-amp, drawn as one cell, and the passive network.
+
+::
+
+              +------------------------- lepif -----------------------------+
+              |                 +---------------- lepif_opamp ---------+    |
+     VIN --R2-+--+--------------|-INN   lepif_ota --> lepif_stage2 -----|-+--+-- VOUT
+              |  +--R1--+       |       (B = 2, cascoded) (CS, Cc + Rz) | |  |
+              |  +--C1--+-------|---------------------------------------|-+  |
+     VREF ----|-----------------|-INP                                  |    |
+     IBIAS ---|-----------------|-lepif_bias (mirrors, cascode bias)   |    |
+     PD ------|-----------------|-lepif_pdctl (PD buffer, RELB, C1 sw) |    |
+              |                 +--------------------------------------+    |
+              |  lepif_network holds R2, R1 and C1                          |
+              +-------------------------------------------------------------+
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - lepif_bias
+     - IBIAS diode, PBIAS leg with 2 pF to VDD, VCP and VCN cascode legs, footswitches and clamps
+   * - lepif_ota
+     - nfet_01v8_lvt input pair, cascoded PMOS mirrors with B = 2, cascoded NMOS 1:1 mirror
+   * - lepif_stage2
+     - nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc of 0.9 pF with Rz of about 610 Ohm
+   * - lepif_pdctl
+     - PD buffer, release timer, RELB driver, nfet_01v8_lvt C1 switch of 64/0.15 um
+   * - lepif_network
+     - R2 and R1 as eleven res_high_po units of 2.85 x 7.52 um, C1 as ten MIM units
+
+3 Pins
+======
+
+The pins of the macro are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - Supply
+   * - VSS
+     - supply
+     - 0 V
+     - Ground and substrate
+   * - VIN
+     - input
+     - VREF +/- 42 mV in band
+     - Filter input, through R2
+   * - VOUT
+     - output
+     - 0.28 V to VDD - 0.3 V
+     - Filter output, for a 2 pF sampler
+   * - VREF
+     - input
+     - 0.8 V
+     - Reference, a MOS gate only
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - Bias current, sunk by an NMOS diode
+   * - PD
+     - input
+     - CMOS, active high
+     - Power-down, held high while VDD ramps
+
+4 Operating conditions
+======================
+
+The macro is specified under the conditions in the following table. The benches hold the source,
+load and bias to these conditions at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - VREF
+     -
+     - 0.80
+     -
+     - V
+   * - IBIAS, from a pfet_01v8 mirror on VDD
+     -
+     - 10
+     -
+     - uA
+   * - Source resistance at VIN
+     -
+     - 50
+     -
+     - Ohm
+   * - Load capacitance at VOUT
+     -
+     - 2
+     -
+     - pF
+   * - PD rise and fall time
+     -
+     - 1
+     -
+     - ns
+
+The sign-off corners are tt (1.80 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, with the
+passives at the extreme worst for the slow transistors) and ff_cold and ff_hot (ff, 1.98 V, -40 and
+125 C). Six more crossings of process, supply, temperature and passives are held in
+doc/crossings.rst.
+
+5 Electrical characteristics
+============================
+
+The rows of the specification and the project's own rows are given in the following table. Every
+figure comes from `signoff run signoff/lepif.toml`, with lepif_opamp simulated from its extracted
+layout and lepif_network from its schematic, whose bottom-plate load on VOUT is estimated.
+
+.. include:: datasheet_electrical.rst
+
+The gbw row is the plan's budget for the op-amp alone. It is missed at ff_hot and ss_hot after three
+recorded attempts (doc/notes/gbw_ff_hot.rst, gbw_attempt_2.rst and gbw_attempt_3.rst) and stays
+printed as unmet, while the f-3dB row that it protects is met at every corner and crossing. The
+offset and THD rows are stretch rows.
+
+6 Typical characteristics
+=========================
+
+The curves below come from `make plots`, which runs the benches on the extracted op-amp.
+
+.. figure:: ac_corners.png
+
+   Filter response at the five corners (ac bench)
+
+.. figure:: step_tt.png
+
+   0.8 V output steps at tt (step bench)
+
+.. figure:: wakeup_tt.png
+
+   Release from power-down with VIN = VREF + 40 mV at tt (wakeup bench)
+
+.. figure:: loop_tt.png
+
+   Loop gain of the closed filter by Tian's method at VOUT = 0.8 V, tt (loop bench)
+
+7 Noise and supply rejection
+============================
+
+.. include:: datasheet_noise.rst
+
+The op-amp's flicker noise dominates below a few MHz, most of it from the NMOS 1:1 mirror of the
+OTA. The resistor noise in the same run agrees with 4kT R1 + G^2 4kT (R2 + 50) + (1 + G)^2 4kT 1k,
+with G = R1/(R2 + 50), within 0.2 % at every corner, so the poly resistors are noisy as they should
+be. PSRR is the gain from VS to VOUT over the gain from VDD to VOUT at the same frequency, with the
+IBIAS mirror on its own quiet supply.
+
+8 Power-down and wake-up
+========================
+
+PD high cuts the bias currents with footswitches and clamps at the rails, parks OUT1 at VSS so that
+the output stage is off, and closes the C1 switch. VOUT then sits at the VIN level through R2. On
+release the bias comes up and the op-amp pulls VOUT to VREF as a follower. A PMOS of 0.42/4.0 um held
+on by the buffered PD charges 0.45 pF to an inverter threshold, and RELB then opens the C1 switch.
+The release delay is 152 ns at tt and 81 to 277 ns over the five corners (wakeup bench,
+`release_delay_ns`), and the filter then settles as a first-order step. The wake-up row holds with
+the bare IBIAS pin and with 5 pF on the bias line.
+
+Two records outside CI, `make pd-glitch` and `make supply-ramp`, run the extracted op-amp at the
+five corners and write their figures, failures included, to doc/pd_records.rst. Two rules follow
+from them.
+
+PD pulses must be at least 20 ns wide. A pulse resets the filter when it leaves C1 below 10 mV as PD
+falls and re-arms the whole release delay. Of the widths run (1 to 200 ns), the least that did so was
+5 ns at tt, ff_cold and ff_hot and 15 ns at ss_cold and ss_hot. A 10 ns pulse left 10.9 mV (ss_hot)
+and 19.4 mV (ss_cold) on C1, and a 5 ns pulse at ss_cold let VOUT peak at 1.353 V, above its range.
+The margin over 15 ns is kept because mismatch and the crossings were not run.
+
+PD must be held high until VDD has reached 1.62 V. With PD high during VDD ramps of 10 us and 1 us,
+C1 stays shorted and the wake-up after release settles in 0.65 to 1.21 us. With PD low during a
+10 us ramp, RELB falls 1.6 to 3.0 us before VDD reaches 1.62 V, at 1.13 to 1.35 V, and opens the
+switch with 123 to 215 mV on C1.
+
+9 Matching of two parts
+=======================
+
+A later macro pairs two LEPIF filters as the I and Q channels. Their gain match is set by the
+mismatch of the R1 and R2 units. The own row gain_sigma gives the sigma of the DC gain over 40
+mismatch seeds at tt in the table of section 5, on the extracted op-amp. Two independent parts then
+differ in gain with a sigma of sqrt(2) times that figure, 0.069 V/V or 0.73 % of 9.52 for the
+0.049 of the last run. The corner frequencies of two parts differ with the mismatch of R1 and C1,
+which was not run.
+
+10 Layout
+=========
+
+lepif_opamp is drawn by layout/lepif_opamp.py (klayout.db) into build/gds/lepif_opamp.gds. The
+input pair is a two-row common-centroid array with dummies, and the PMOS 1:2 mirror, the NMOS 1:1
+mirror and the NBIAS array are common-centroid arrays of equal units. Every port is labelled on a
+met4 channel above the blocks. The cell is 12,183 um2. `signoff run signoff/opamp.toml` finds it
+clean in the kit's KLayout deck and in Magic's full rules, matches it to the schematic with Magic and
+netgen, and extracts it with capacitance only. lepif_network is not drawn.
+
+.. figure:: layout.png
+
+   lepif_opamp
+
+11 Behavioural model
+====================
+
+model/lepif_opamp.va models the op-amp in Verilog-A with the pins of lepif_opamp (VDD, VSS, INN,
+INP, OUT, IBIAS, PD). It holds an input offset, a transconductance into a dominant node that sets the
+DC gain and the GBW, a second pole, slew as a smoothly limited current, the output range as smooth
+limits, the C1 switch across INN and OUT, and the wake-up after PD falls as two continuous-time
+states, a bias ramp and a release delay, each with a smooth threshold. It uses no event functions.
+
+`make model` compiles it with OpenVAF to build/model/lepif_opamp.osdi. The model bench
+(`python3 -m lepif.model_bench`, run by signoff at each corner) fits the parameters from block runs of
+the extracted op-amp at that corner: open-loop gain and phase with the filter's load, 0.4 V follower
+steps, the loaded output range, the switch resistance and supply currents, and a release from
+power-down. It then runs the filter on the model with the kit's R1, R2 and C1 and compares the
+-3 dB frequency with that of the transistors. The fitted card is written to
+build/signoff/lepif/spec/model/CORNER/lepif_opamp.model. To use it in a deck:
+
+::
+
+    .control
+    pre_osdi build/model/lepif_opamp.osdi
+    .endc
+    .include build/signoff/lepif/spec/model/tt/lepif_opamp.model
+    NOPAMP vdd 0 sum vref vout ibias pd lepif_va
+
+.. include:: datasheet_model.rst
+
+The model bench's f3db_ratio is the locked row model_f3db (0.97 to 1.03). The own row model_dc_gain
+holds the fitted a0 to the same 70 dB as the op-amp's own open-loop gain row.
+
+`make model-records` runs the model at tt in the filter for records too long for CI and writes
+doc/model_records.rst and doc/model_records.png: a two-tone sweep at 95 and 105 kHz from 0.2 to
+1.6 Vpp, a one-tone THD at 100 kHz, a 20 us wake-up and 20 us steps. The model carries no distortion
+below its output limits, so its two-tone products say nothing of the macro's linearity, which the thd
+row holds on the transistors. The sweep shows where the fitted limits begin to clip, and the wake-up
+and step records agree with the transistor rows of section 5.
+
+12 Logic
+========
+
+LEPIF holds no synthesisable logic. Its power-down control is a transistor-level buffer, a timer and
+a switch driver in lepif_pdctl, which the rows wakeup, pd_current, function, c1_release and the
+wake-up rows with 5 pF on IBIAS judge on the extracted layout. The logic checks of the sign-off (a
+self-checking model bench, an Icarus reset test and the stock OpenROAD flow with its slack) have
+nothing to run on, and no OpenROAD flow is part of the project.
+
+13 Sign-off status
+==================
+
+`make test` runs pytest and `signoff run` on signoff/lepif.toml, signoff/opamp.toml,
+signoff/crossings.toml and signoff/schematic.toml. Only SIGNOFF PASS is signed off. The rows still
+open are listed in signoff/pending, which CI prints.

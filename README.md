@@ -11,23 +11,12 @@ settles as a unity-gain follower with C1 still shorted. A delay, timed by a long
 depends on VDD alone, then opens the C1 switch, so the filter always starts from VREF with C1 empty,
 however long the bias lines take to recover.
 
-## 1 Block diagram
+The datasheet, `doc/datasheet.rst`, gives the block diagram, pins, operating conditions, electrical
+characteristics, power-down rules and the model's use.
 
-The macro is built from the blocks below, one hand-written SPICE subcircuit a file in `cells/`.
+## 1 Blocks
 
-```
-            +------------------------- lepif -----------------------------+
-            |                 +---------------- lepif_opamp ---------+    |
-   VIN --R2-+--+--------------|-INN   lepif_ota --> lepif_stage2 -----|-+--+-- VOUT
-            |  +--R1--+       |       (B = 2, cascoded) (CS, Cc + Rz) | |  |
-            |  +--C1--+-------|---------------------------------------|-+  |
-   VREF ----|-----------------|-INP                                  |    |
-   IBIAS ---|-----------------|-lepif_bias (mirrors, cascode bias)   |    |
-   PD ------|-----------------|-lepif_pdctl (PD buffer, RELB, C1 sw) |    |
-            |                 +--------------------------------------+    |
-            |  lepif_network holds R2, R1 and C1                          |
-            +-------------------------------------------------------------+
-```
+Each block is one hand-written SPICE subcircuit a file in `cells/`.
 
 The blocks are listed in the following table.
 
@@ -40,18 +29,6 @@ The blocks are listed in the following table.
 | lepif_opamp     | The four blocks above, the drawn unit                                                     |
 | lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as ten cap_mim_m3_1 units |
 | lepif           | lepif_opamp and lepif_network, the macro                                                   |
-
-The ports of the macro are listed in the following table.
-
-| Port  | Direction | Level                  | Function                                   |
-|-------|-----------|------------------------|--------------------------------------------|
-| VDD   | supply    | 1.62 to 1.98 V         | Supply                                     |
-| VSS   | supply    | 0 V                    | Ground and substrate                       |
-| VIN   | input     | VREF +/- 42 mV in band | Filter input, through R2                   |
-| VOUT  | output    | 0.28 to VDD - 0.3 V    | Filter output, drives a 2 pF sampler       |
-| VREF  | input     | 0.8 V                  | Non-inverting input, a gate only           |
-| IBIAS | input     | 10 uA into the pin     | Reference current, sunk by an NMOS diode   |
-| PD    | input     | CMOS, active high      | Power-down, held high while VDD ramps      |
 
 ## 2 Layout
 
@@ -98,6 +75,8 @@ the schematic" for these rows, and notes that lepif_network is simulated from it
 | VOUT inside its range, 5 pF (mV)         | wakeup    | 140       | 137       | ff_hot   | 0 min (own)      |
 | Least saturation margin (mV), schematic  | opmargin  | 81        | 71        | ss_cold  | 50 min (own)     |
 | Open-loop DC gain of lepif_opamp (dB)    | gbw       | 84.6      | 81.6      | ff_hot   | 70 min (own)     |
+| Model f-3dB over transistor f-3dB        | model     | 1.0008    | 1.0010    | ss_hot   | 0.97 to 1.03     |
+| Model's fitted DC gain, filter load (dB) | model     | 83.5      | 80.7      | ff_hot   | 70 min (own)     |
 
 The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.995 R1C1 at most). The
 saturation margin needs device probes, which extraction renumbers, so `signoff run
@@ -114,13 +93,19 @@ budget. `make crossings` writes the figures to `doc/crossings.rst`.
 One budget of the plan is missed. The GBW is 169 MHz at ff_hot and 209 MHz at ss_hot against the
 220 MHz floor, which three recorded attempts could not reach without losing the phase margin at
 ff_cold (doc/notes/gbw_ff_hot.rst), while the f3db row that the floor protects is met at every corner
-and crossing. `signoff/pending` lists it as out of reach. The Verilog-A model, the planted faults, the
-power-down records and the datasheet are not built, so the row model_f3db has no figure. Nothing is
-signed off.
+and crossing. `signoff/pending` lists it as out of reach, so `signoff run signoff/lepif.toml` ends in
+SIGNOFF OPEN and nothing is signed off. The other three configurations end in SIGNOFF PASS.
 
-The plots below come from the same benches at tt with the extracted op-amp (`make plots`).
+Four planted faults, each a patch in `tests/faults/` that the faults check applies to a copy, are
+caught: a short VCP diode (the model's fitted DC gain falls under 70 dB), a short nulling resistor
+(phase margin), a short release timer (follower error at release with 5 pF on IBIAS), all in
+`signoff/lepif.toml`, and an input-pair gate on the wrong net in the layout script (LVS in
+`signoff/opamp.toml`).
 
-![Filter response](doc/ac_tt.png)
+The plots below come from the same benches with the extracted op-amp (`make plots`).
+
+![Filter response](doc/ac_corners.png)
+![Steps](doc/step_tt.png)
 ![Wake-up](doc/wakeup_tt.png)
 ![Loop gain](doc/loop_tt.png)
 
@@ -133,8 +118,12 @@ The commands below serve everyday work.
 | `make`           | Builds the gm/Id tables and the layout, and runs the function bench at the typical corner |
 | `make test`      | Builds the tables and the layout, runs pytest, prints `signoff/pending` and runs `signoff run` on every configuration |
 | `make layout`    | Writes `build/gds/lepif_opamp.gds`                                                    |
+| `make model`     | Compiles `model/lepif_opamp.va` with OpenVAF into `build/model/lepif_opamp.osdi`      |
 | `make crossings` | Runs the crossings configuration and writes `doc/crossings.rst`                       |
 | `make plots`     | Renews the plots and the layout picture in `doc/`                                     |
+| `make datasheet` | Runs `signoff/lepif.toml`, the noise and PSRR benches, and writes the datasheet's tables |
+| `make pd-glitch`, `make supply-ramp` | Power-down records at the five corners, written to `doc/pd_records.rst` |
+| `make model-records` | Two-tone, wake-up and step records on the model at tt, in `doc/model_records.rst` |
 
 `python3 -m lepif.gmid lookup nfet_01v8_lvt 15 1.0 50u` reads a width from the tables while sizing,
 and `signoff sim signoff/lepif.toml BENCH --corner tt` runs one bench at one corner.
@@ -162,10 +151,21 @@ folder into figures with the measurements of `lepif/measure.py`. R1, R2 and C1 a
 instances of each run. The drawn blocks carry no wire-load estimates, since their extraction gives
 them.
 
+The Verilog-A model in `model/` is fitted at each corner by the command bench `model`
+(`lepif/model_bench.py`), which runs the decks of `benches/model/` on the extracted op-amp, fits the
+parameters with `lepif/fit.py`, and compares the filter's -3 dB frequency on the model and on the
+transistors. `tests/test_fit.py` checks the fit on synthetic responses with known poles, slopes,
+limits and delays.
+
+LEPIF holds no synthesisable logic. The power-down control is a transistor-level buffer, timer and
+switch driver, judged by the wakeup, pd_current, function and c1_release rows, so the sign-off's logic
+checks and an OpenROAD flow have nothing to run on.
+
 ## 6 Tools
 
 The project needs ngspice 45, Python 3.11 with numpy and pytest, KLayout's Python module (under
-`$PYTHON_EXE`), Magic and netgen, the sky130A PDK under `$PDK_ROOT`, and the sign-off command
+`$PYTHON_EXE`), Magic and netgen, OpenVAF, the sky130A PDK under `$PDK_ROOT`, and the sign-off command
 `signoff`, which judges every row against the limits of its configuration. The last line of `signoff
 run` is its verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs what is missing and runs
-`make test`. The plots need matplotlib.
+`make test`. OpenVAF has no Debian package, so `.ci/run` stops if it is missing. The plots and
+the model records need matplotlib.
