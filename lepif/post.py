@@ -225,9 +225,10 @@ BENCHES = {name: globals()[name] for name in
            ("function", "dcgain", "ac", "step", "wakeup", "loop", "thd", "opmargin", "gbw")}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lepif.post")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+def run_bench(prog, benches, errors, argv=None):
+    """Command line of a post script: one bench's figures from its run folder."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("bench", choices=sorted(benches))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
@@ -235,11 +236,15 @@ def main(argv=None):
         print("error: no run folder, set SIGNOFF_DIR or --dir", file=sys.stderr)
         return 2
     try:
-        BENCHES[arguments.bench](Path(folder))
-    except (PostError, measure.MeasureError) as error:
+        benches[arguments.bench](Path(folder))
+    except errors as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run_bench("python3 -m lepif.post", BENCHES, (PostError, measure.MeasureError), argv)
 
 
 if __name__ == "__main__":

@@ -2,15 +2,14 @@
 # records.py  figures of the power-down record benches
 # ==============================================================================
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from lepif import measure
+from lepif.post import run_bench
 
 VREF         = 0.8
 VDD_MIN      = 1.62
@@ -301,20 +300,7 @@ BENCHES = {"pd_glitch": pd_glitch, "supply_ramp": supply_ramp}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lepif.records")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no run folder, set SIGNOFF_DIR or --dir", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[arguments.bench](Path(folder))
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_bench("python3 -m lepif.records", BENCHES, RecordError, argv)
 
 
 if __name__ == "__main__":
