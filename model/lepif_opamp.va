@@ -8,13 +8,15 @@
 module lepif_opamp_va(VDD, VSS, INN, INP, OUT, IBIAS, PD);
     inout VDD, VSS, INN, INP, OUT, IBIAS, PD;
     electrical VDD, VSS, INN, INP, OUT, IBIAS, PD;
+    // The internal nodes and the output limits are taken from ground, so VSS
+    // must sit at 0 V.
     electrical dom, second, bias, delay;
 
     // ------------------------------------------------------------------------
     // Parameters and the block bench that sets each
     // ------------------------------------------------------------------------
 
-    parameter real vos       = 0.0     from (-0.1:0.1);   // follower: V(OUT) - V(INP) at 0.8 V
+    parameter real vos       = 0.0     from (-0.1:0.1);   // open loop: V(OUT) - V(INP), DC follower at 0.8 V
     parameter real a0        = 3.0e3   from (1:inf);      // open loop: |A| at 10 Hz
     parameter real gbw       = 200.0e6 from (0:inf);      // open loop: |A| f at 1 MHz
     parameter real fp2       = 400.0e6 from (0:inf);      // open loop: phase where |A| = 1
@@ -22,8 +24,8 @@ module lepif_opamp_va(VDD, VSS, INN, INP, OUT, IBIAS, PD);
     parameter real slew_fall = 100.0e6 from (0:inf);      // follower step, falling
     parameter real vout_high = 1.6;                       // swing sweep: highest V(OUT)
     parameter real vout_low  = 0.2;                       // swing sweep: lowest V(OUT)
-    parameter real tau_bias  = 50.0e-9 from (0:inf);      // release: follower half-way time over ln 2
-    parameter real t_release = 150.0e-9 from (0:inf);     // release: PD to RELB, both at VDD / 2
+    parameter real tau_bias  = 50.0e-9 from (0:inf);      // release: follower time of the transistors
+    parameter real t_release = 150.0e-9 from (0:inf);     // release: half-way time of the transistors
     parameter real r_on      = 100.0   from (0:inf);      // power-down: C1 switch resistance
     parameter real r_ibias   = 70.0e3  from (0:inf);      // operating point: V(IBIAS) over I(IBIAS)
     parameter real idd_on    = 1.8e-3  from (0:inf);      // operating point: I(VDD)
@@ -94,7 +96,7 @@ module lepif_opamp_va(VDD, VSS, INN, INP, OUT, IBIAS, PD);
         released = sigmoid((V(delay) - 1) / 0.02);
 
         // input stage into the dominant node
-        v_in = V(INP, INN) - vos;
+        v_in = V(INP, INN) + vos;
         i_in = enable * saturate(gm * v_in, i_rise, i_fall);
         I(dom) <+ -i_in + (V(dom) - v_mid) / r_dom + c_dom * ddt(V(dom));
         I(dom) <+ (1 - enable) * (V(dom) - V(OUT, VSS)) / r_park;
