@@ -16,9 +16,8 @@ characteristics, power-down rules and the model's use.
 
 ## 1 Blocks
 
-Each block is one hand-written SPICE subcircuit a file in `cells/`.
-
-The blocks are listed in the following table.
+Each block is one hand-written SPICE subcircuit a file in `cells/`. The blocks are listed in the
+following table.
 
 | Cell            | Contents                                                                                   |
 |-----------------|--------------------------------------------------------------------------------------------|
