@@ -203,8 +203,9 @@ The curves below come from `make plots`, which runs the benches on the extracted
 
 .. include:: datasheet_noise.rst
 
-The op-amp's flicker noise dominates below a few MHz, most of it from the NMOS 1:1 mirror of the
-OTA. The resistor noise in the same run agrees with 4kT R1 + G^2 4kT (R2 + 50) + (1 + G)^2 4kT 1k,
+The op-amp's flicker noise dominates below a few MHz. The noise bench's device list, run on the
+schematic at tt because extraction renumbers the devices, puts most of it in the NMOS 1:1 mirror of
+the OTA. The resistor noise in the same run agrees with 4kT R1 + G^2 4kT (R2 + 50) + (1 + G)^2 4kT 1k,
 with G = R1/(R2 + 50), within 0.2 % at every corner, so the poly resistors are noisy as they should
 be. PSRR is the gain from VS to VOUT over the gain from VDD to VOUT at the same frequency, with the
 IBIAS mirror on its own quiet supply.
