@@ -22,19 +22,26 @@ XSB2  sb2   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=4.00   l=0.15 ad=1.16
 XMP2  VCP   VCP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.92   l=1.00 ad=1.14 as=1.14 pd=8.42 ps=8.42  $ gm/Id 5  Id 20u  Id/W 5.105u  units 1
 
 * VCN leg, fed from PBIAS
+* The diode runs at the table's least gm/Id, so VCN sits near 1.28 V at tt
+* and holds the noise-sized NMOS mirror 55 mV or more over its Vdsat at every
+* corner, while XMP3 keeps as much at ss, 1.62 V, 125 C. VCN is held at VDD in
+* power-down, so the NMOS cascodes conduct from the first ns of a release.
+XMP3 keeps as much at ss, 1.62 V, 125 C.
 XMP3  VCN   PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.09   l=0.28 ad=0.90 as=0.90 pd=6.76 ps=6.76  $ gm/Id 8  Id 20u  Id/W 6.482u  units 1
-XMN3  VCN   VCN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.80   l=1.00 ad=0.23 as=0.23 pd=2.18 ps=2.18  $ gm/Id 4  Id 20u  Id/W 24.87u  units 1
+XMN3  VCN   VCN   sn3   VSS  sky130_fd_pr__nfet_01v8     w=0.42   l=0.80 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gm/Id 3.05  Id 20u  Id/W 47.38u  units 1
+XSN3  sn3   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=4.00   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch  footswitch, 5 mV at 20 uA  units 1
 
 * PBIAS decoupling
 * At release IBIAS starts from VDD, and with 5 pF on the bias line the PBIAS
-* leg overdrives for tens of ns. 2 pF to VDD keeps the PBIAS undershoot small
+* leg overdrives for tens of ns. 4 pF to VDD keeps the PBIAS undershoot small
 * enough that the 1.5 mA load does not kick VOUT out of its range while
-* OUT1 is still near VSS.
-XCPB  PBIAS VDD         sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
+* OUT1 is still near VSS. The tail's 40 units load the bias line, so 2 pF no
+* longer does.
+XCPB  PBIAS VDD         sky130_fd_pr__cap_mim_m3_1  w=44.7 l=44.7
 
 * power-down clamps
 XCP1  PBIAS PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD  units 1
 XCP2  VCP   PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD  units 1
-XCN3  VCN   PDI   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VSS  units 1
+XCN3  VCN   PDB   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  clamp to VDD  units 1
 
 .ends lepif_bias

@@ -21,7 +21,7 @@ import numpy as np
 DEVICES      = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
 MODEL_PREFIX = "sky130_fd_pr__"
 LENGTHS_UM   = (0.15, 0.18, 0.2, 0.25, 0.28, 0.3, 0.35, 0.4,
-                0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0)
+                0.5, 0.6, 0.75, 1.0, 1.25, 1.5, 2.0, 3.0, 4.0)
 WIDTH_UM     = 5.0
 DIFFUSION_UM = 0.29
 CORNER       = "tt"

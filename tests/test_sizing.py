@@ -354,7 +354,7 @@ def test_gain_and_speed_trends():
     lambda: gmid.density("nfet_01v8", 40, 0.5),
     lambda: gmid.density("nfet_01v8", 1, 0.5),
     lambda: gmid.density("nfet_01v8", 10, 0.1),
-    lambda: gmid.density("nfet_01v8", 10, 3.0),
+    lambda: gmid.density("nfet_01v8", 10, 5.0),
     lambda: gmid.density("nfet_01v8", math.nan, 0.5),
     lambda: gmid.density("nfet_03v3_nvt", 10, 0.5),
     lambda: gmid.width("nfet_01v8", 10, 0.5, -1e-6),
