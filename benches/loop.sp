@@ -5,7 +5,8 @@ LEPIF loop: phase margin of the closed filter loop by Tian's method
 * The loop is broken at the op-amp output, the one wire that every signal of
 * the loop crosses. Node oa is the op-amp side, vout the network and sampler
 * side. VS sets VOUT near 0.4, 0.8 and 1.2 V in turn, because the margin
-* moves with the output level.
+* moves with the output level, and each level runs with the fixture's 2 pF
+* sampler and with 1 pF and 3 pF, the ends of the stated load range.
 
 .include fixture.inc
 
@@ -22,46 +23,29 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) i(vprobe)
 
-* VOUT near 0.4 V
-alter vs dc = 0.842
-op
-let vout_low = v(vout)
-print vout_low
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 50 1k 10g
-wrdata loop_voltage_low.txt v(vout) i(vprobe)
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 50 1k 10g
-wrdata loop_current_low.txt v(vout) i(vprobe)
+* output levels and loads
+* The 2 pF runs keep the plain file names.
+set levels = ( low   mid  high  )
+set inputs = ( 0.842 0.8  0.758 )
+set loads  = ( 2p    1p   3p    )
+set tags   = ( ""    _1p  _3p   )
 
-* VOUT near 0.8 V
-alter vs dc = 0.8
-op
-let vout_mid = v(vout)
-print vout_mid
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 50 1k 10g
-wrdata loop_voltage_mid.txt v(vout) i(vprobe)
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 50 1k 10g
-wrdata loop_current_mid.txt v(vout) i(vprobe)
+foreach level 1 2 3
+  alter vs dc = $inputs[$level]
+  op
+  let vout_level = v(vout)
+  echo "vout_$levels[$level] = $&vout_level"
 
-* VOUT near 1.2 V
-alter vs dc = 0.758
-op
-let vout_high = v(vout)
-print vout_high
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 50 1k 10g
-wrdata loop_voltage_high.txt v(vout) i(vprobe)
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 50 1k 10g
-wrdata loop_current_high.txt v(vout) i(vprobe)
-
+  foreach load 1 2 3
+    alter cload = $loads[$load]
+    alter @vprobe[acmag] = 1
+    alter @iprobe[acmag] = 0
+    ac dec 50 1k 10g
+    wrdata loop_voltage_$levels[$level]$tags[$load].txt v(vout) i(vprobe)
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 50 1k 10g
+    wrdata loop_current_$levels[$level]$tags[$load].txt v(vout) i(vprobe)
+  end
+end
 .endc

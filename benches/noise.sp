@@ -81,4 +81,14 @@ print vn_out_uv
 noise v(vout) vs dec 50 1k 1meg
 let vn_in_uv = inoise_total * 1e6
 print vn_in_uv
+noise v(vout) vs dec 50 10k 1meg
+let vn_in_10k_1meg_uv = inoise_total * 1e6
+print vn_in_10k_1meg_uv
+
+* contributors at 100 kHz, macro alone
+* One point with a summary gives every noise source of every device, which
+* post.py ranks by device. At a single frequency ngspice warns and writes no
+* integrated plot, so the spectral plot stays current without setplot.
+noise v(vout) vs dec 1 100k 100k 1
+print all > noise_devices.txt
 .endc

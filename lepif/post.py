@@ -128,6 +128,9 @@ def wakeup(folder):
 
 LOOP_LEVELS = ("low", "mid", "high")
 
+# file tag and figure tag of each load on VOUT; the fixture's 2 pF has none
+LOOP_LOADS = {"2 pF": "", "1 pF": "_1p", "3 pF": "_3p"}
+
 
 def least(figures):
     """Name and value of the smallest of a dict of figures."""
@@ -140,27 +143,28 @@ def least(figures):
     return name, figures[name]
 
 
-def loop_margin(folder, level):
-    voltage = table(folder, f"loop_voltage_{level}.txt")
-    current = table(folder, f"loop_current_{level}.txt")
+def loop_margin(folder, run):
+    voltage = table(folder, f"loop_voltage_{run}.txt")
+    current = table(folder, f"loop_current_{run}.txt")
     freq = column(voltage, "frequency")
     other = column(current, "frequency")
     if len(freq) != len(other) or not np.allclose(freq, other, rtol=1e-9, atol=0):
-        raise PostError(f"the two Tian runs at the {level} level have different sweeps")
+        raise PostError(f"the two Tian runs {run} have different sweeps")
     gain = measure.tian_loop_gain(column(voltage, "v(vout)"), column(voltage, "i(vprobe)"),
                                   column(current, "v(vout)"), column(current, "i(vprobe)"))
     return measure.phase_margin(freq, gain)
 
 
 def loop(folder):
-    margins, crossings = {}, {}
-    for level in LOOP_LEVELS:
-        margins[level], crossings[level] = loop_margin(folder, level)
-        emit(f"phase_margin_{level}_deg", margins[level])
-    level, margin = least(margins)
-    print(f"note: least margin at the {level} output level")
-    emit("phase_margin_deg", margin)
-    emit("crossover_mhz", crossings[level] / 1e6)
+    for load, tag in LOOP_LOADS.items():
+        margins, crossings = {}, {}
+        for level in LOOP_LEVELS:
+            margins[level], crossings[level] = loop_margin(folder, level + tag)
+            emit(f"phase_margin_{level}{tag}_deg", margins[level])
+        level, margin = least(margins)
+        print(f"note: least margin with {load} at the {level} output level")
+        emit(f"phase_margin{tag}_deg", margin)
+        emit(f"crossover{tag}_mhz", crossings[level] / 1e6)
 
 
 def thd(folder):
@@ -221,8 +225,143 @@ def gbw(folder):
         print(f"note: {kind}s of lepif_opamp (MHz, c complex, LFB's at 0 left out): {hertz}")
 
 
+# ------------------------------------------------------------------------------
+# Noise contributors
+# ------------------------------------------------------------------------------
+
+NOISE_FREQUENCY = 100e3
+NOISE_LISTED    = 5
+
+# ngspice 45 names BSIM4 sources onoise.<element>.<source> and those of other
+# devices (resistors, diodes) onoise_<element>_<source>; the bare name is the
+# element's total
+BSIM4_SOURCES = {
+    "id": "thermal", "rd": "thermal", "rs": "thermal", "rg": "thermal",
+    "rbps": "thermal", "rbpd": "thermal", "rbpb": "thermal", "rbsb": "thermal", "rbdb": "thermal",
+    "1overf": "flicker",
+    "igs": "other", "igd": "other", "igb": "other",
+}
+OTHER_SOURCES = {"thermal": "thermal", "1overf": "flicker", "rs": "thermal", "id": "other"}
+
+# elements inside the kit's device subcircuits, named after their instance
+KIT_ELEMENT = re.compile(r"msky130_fd_pr__\w+|rbody|rhead")
+
+
+def printed_vectors(path):
+    """Vectors of one point that 'print all' wrote as 'name = number' lines."""
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    vectors = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"(\S+) = ({NUMBER})", line.strip())
+        if not match:
+            raise PostError(f"{path}: cannot read {line!r}")
+        if match[1] in vectors:
+            raise PostError(f"{path}: {match[1]} is printed twice")
+        value = float(match[2])
+        if not math.isfinite(value) or value < 0:
+            raise PostError(f"{path}: {match[1]} is {value}, not a noise density")
+        vectors[match[1]] = value
+    return vectors
+
+
+def noise_elements(vectors):
+    """Total and thermal, flicker and other power of each noisy element."""
+    totals, parts = {}, {}
+    for name, value in vectors.items():
+        head, rest = name[:len("onoise.")], name[len("onoise."):]
+        if head == "onoise.":
+            element, _, source = rest.rpartition(".")
+            kind = BSIM4_SOURCES.get(source)
+        elif head == "onoise_" and name != "onoise_spectrum":
+            element, _, source = rest.rpartition("_")
+            kind = OTHER_SOURCES.get(source)
+        else:
+            continue
+        if kind is None:
+            totals[rest] = value
+        else:
+            power = parts.setdefault(element, {"thermal": 0.0, "flicker": 0.0, "other": 0.0})
+            power[kind] += value ** 2
+    for element in parts:
+        if element not in totals:
+            raise PostError(f"noise sources of {element} without its total")
+    elements = {}
+    for element, total in totals.items():
+        power = parts.get(element, {"thermal": 0.0, "flicker": 0.0, "other": total ** 2})
+        if not math.isclose(sum(power.values()), total ** 2, rel_tol=1e-3, abs_tol=1e-40):
+            raise PostError(f"the noise sources of {element} do not add up to its total")
+        elements[element] = power
+    if not elements:
+        raise PostError("no device noise vector")
+    return elements
+
+
+def device_of(element):
+    """Instance path of the device that holds an element, without its type letter."""
+    parts = element.split(".")
+    if len(parts) < 2:
+        return element
+    parts = parts[1:]
+    if len(parts) > 1 and KIT_ELEMENT.fullmatch(parts[-1]):
+        parts = parts[:-1]
+    return ".".join(parts)
+
+
+def noise_contributors(path):
+    """Input-referred noise density and the devices ranked by output noise power.
+
+    Each device comes with its name, input-referred density, share of the
+    output noise power and its thermal, flicker and other densities, every
+    density in V/rtHz at the input source.
+    """
+    vectors = printed_vectors(path)
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise PostError(f"{path} holds no {name}")
+    if not math.isclose(vectors["frequency"], NOISE_FREQUENCY, rel_tol=1e-6):
+        raise PostError(f"{path} is at {vectors['frequency']:g} Hz, not {NOISE_FREQUENCY:g} Hz")
+    output, referred = vectors["onoise_spectrum"], vectors["inoise_spectrum"]
+    if output <= 0 or referred <= 0:
+        raise PostError(f"{path}: no output noise")
+    gain = output / referred
+
+    devices = {}
+    for element, power in noise_elements(vectors).items():
+        total = devices.setdefault(device_of(element), {"thermal": 0.0, "flicker": 0.0, "other": 0.0})
+        for kind, value in power.items():
+            total[kind] += value
+    covered = sum(sum(power.values()) for power in devices.values())
+    if not math.isclose(covered, output ** 2, rel_tol=1e-3):
+        raise PostError(f"the devices add up to {100 * covered / output ** 2:.2f} % of the output noise power")
+
+    ranked = []
+    for device, power in devices.items():
+        whole = sum(power.values())
+        ranked.append({"device": device, "density": math.sqrt(whole) / gain,
+                       "share_pct": 100 * whole / output ** 2,
+                       **{kind: math.sqrt(value) / gain for kind, value in power.items()}})
+    ranked.sort(key=lambda entry: entry["share_pct"], reverse=True)
+    return referred, ranked
+
+
+def noise(folder):
+    referred, ranked = noise_contributors(folder / "noise_devices.txt")
+    print(f"note: {NOISE_LISTED} largest of {len(ranked)} noise contributors at 100 kHz, macro alone, "
+          f"referred to VS ({referred * 1e9:.2f} nV/rtHz in all)")
+    print(f"note: {'device':<32} {'nV/rtHz':>8} {'share %':>8} {'thermal':>8} {'flicker':>8} {'other':>8}")
+    for entry in ranked[:NOISE_LISTED]:
+        print(f"note: {entry['device']:<32} {entry['density'] * 1e9:8.2f} {entry['share_pct']:8.1f} "
+              f"{entry['thermal'] * 1e9:8.2f} {entry['flicker'] * 1e9:8.2f} {entry['other'] * 1e9:8.2f}")
+    if any(re.fullmatch(r"x\d+", entry["device"].rpartition(".")[2]) for entry in ranked[:NOISE_LISTED]):
+        print("note: devices named x<number> are those of the extracted netlist, renumbered by Magic")
+    emit("noise_top_share_pct", ranked[0]["share_pct"])
+
+
 BENCHES = {name: globals()[name] for name in
-           ("function", "dcgain", "ac", "step", "wakeup", "loop", "thd", "opmargin", "gbw")}
+           ("function", "dcgain", "ac", "step", "wakeup", "loop", "thd", "opmargin", "gbw", "noise")}
 
 
 def run_bench(prog, benches, errors, argv=None):

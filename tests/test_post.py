@@ -121,6 +121,7 @@ LOOP_POLE2 = 45e6
 
 
 LOOP_LEVELS = {"low": 1.0, "mid": 1.0, "high": 1.0}
+LOOP_TAGS   = ["", "_1p", "_3p"]
 
 
 def loop_gain(s, scale=1.0):
@@ -156,15 +157,20 @@ def tian_runs(freq, scale=1.0):
     return voltage, current
 
 
-def loop_folder(folder, current_freq_scale=1.0, levels=None):
+def loop_folder(folder, current_freq_scale=1.0, levels=None, loads=None):
+    # loads maps a file tag to the levels run with that load on VOUT
     freq = 10 ** (3 + np.arange(351) / 50)
-    for level, scale in (levels or LOOP_LEVELS).items():
-        voltage, current = tian_runs(freq, scale)
-        write_wrdata(folder / f"loop_voltage_{level}.txt",
-                     {"frequency": freq, "v(vout)": voltage[:, 1], "i(vprobe)": voltage[:, 2]})
-        write_wrdata(folder / f"loop_current_{level}.txt",
-                     {"frequency": freq * current_freq_scale, "v(vout)": current[:, 1],
-                      "i(vprobe)": current[:, 2]})
+    loads = {tag: LOOP_LEVELS for tag in LOOP_TAGS} if loads is None else loads
+    if levels is not None:
+        loads = {**loads, "": levels}
+    for tag, load_levels in loads.items():
+        for level, scale in load_levels.items():
+            voltage, current = tian_runs(freq, scale)
+            write_wrdata(folder / f"loop_voltage_{level}{tag}.txt",
+                         {"frequency": freq, "v(vout)": voltage[:, 1], "i(vprobe)": voltage[:, 2]})
+            write_wrdata(folder / f"loop_current_{level}{tag}.txt",
+                         {"frequency": freq * current_freq_scale, "v(vout)": current[:, 1],
+                          "i(vprobe)": current[:, 2]})
     return folder
 
 
@@ -223,7 +229,8 @@ DATA_FILES = {
     "ac":       ["ac.txt"],
     "step":     ["step.txt"],
     "wakeup":   ["wakeup.txt", "wakeup_line.txt"],
-    "loop":     [f"loop_{run}_{level}.txt" for run in ("voltage", "current") for level in LOOP_LEVELS],
+    "loop":     [f"loop_{run}_{level}{tag}.txt" for run in ("voltage", "current") for level in LOOP_LEVELS
+                 for tag in LOOP_TAGS],
     "thd":      ["thd.txt"],
 }
 
@@ -369,6 +376,34 @@ def test_loop_least_margin_of_three_levels(tmp_path, capsys, levels, worst):
     assert figures["phase_margin_deg"] < max(margins.values()) - 5
     assert figures["crossover_mhz"] == pytest.approx(loop_margin(levels[worst])[1] / 1e6, rel=5e-3)
     assert any(f"at the {worst} output level" in note for note in out)
+
+
+@pytest.mark.parametrize("light, heavy, worst_light, worst_heavy", [
+    ({"low": 0.9, "mid": 0.7, "high": 0.8}, {"low": 1.6, "mid": 2.5, "high": 2.0}, "low", "mid"),
+    ({"low": 0.7, "mid": 0.8, "high": 0.9}, {"low": 2.5, "mid": 1.6, "high": 2.0}, "high", "low"),
+], ids=["light-low-heavy-mid", "light-high-heavy-low"])
+def test_loop_least_margin_of_each_load(tmp_path, capsys, light, heavy, worst_light, worst_heavy):
+    loads = {"": LOOP_LEVELS, "_1p": light, "_3p": heavy}
+    figures, notes = figures_of(capsys, "loop", loop_folder(tmp_path, loads=loads))
+    for tag, levels, worst in (("_1p", light, worst_light), ("_3p", heavy, worst_heavy)):
+        margins = {level: loop_margin(scale)[0] for level, scale in levels.items()}
+        for level, margin in margins.items():
+            assert figures[f"phase_margin_{level}{tag}_deg"] == pytest.approx(margin, abs=0.2)
+        assert figures[f"phase_margin{tag}_deg"] == pytest.approx(margins[worst], abs=0.2)
+        assert figures[f"phase_margin{tag}_deg"] < max(margins.values()) - 2
+        assert figures[f"crossover{tag}_mhz"] == pytest.approx(loop_margin(levels[worst])[1] / 1e6, rel=5e-3)
+
+    # the 2 pF figure keeps its meaning and lies between the two loads
+    assert figures["phase_margin_deg"] == pytest.approx(loop_margin()[0], abs=0.2)
+    assert figures["phase_margin_3p_deg"] < figures["phase_margin_deg"] < figures["phase_margin_1p_deg"]
+    assert f"note: least margin with 1 pF at the {worst_light} output level" in notes
+    assert f"note: least margin with 3 pF at the {worst_heavy} output level" in notes
+
+
+@pytest.mark.parametrize("tag", ["_1p", "_3p"])
+def test_loop_without_a_load(tmp_path, capsys, tag):
+    loads = {other: LOOP_LEVELS for other in LOOP_TAGS if other != tag}
+    assert_fails(capsys, "loop", loop_folder(tmp_path, loads=loads))
 
 
 def test_loop_without_a_level(tmp_path, capsys):
@@ -571,3 +606,130 @@ def test_pole_listing_sorted_in_either_order(tmp_path, capsys):
                          ids=["garbled", "no-zero"])
 def test_pole_listing_rejects(tmp_path, capsys, extra, zeros):
     assert_fails(capsys, "gbw", pz_folder(tmp_path, zeros=zeros, extra=extra))
+
+
+# ----------------------------------------------------------------------------
+# Noise contributors
+# ----------------------------------------------------------------------------
+
+NOISE_GAIN = 10.5
+
+# output densities in V/rtHz of each element's sources, in ngspice 45's two
+# naming styles: BSIM4 inside the kit's subcircuits, and resistors
+NOISE_ELEMENTS = {
+    "m.xdut.xopamp.xota.xm7.msky130_fd_pr__nfet_01v8":     ("bsim4", {"id": 40e-9, "1overf": 300e-9, "rd": 3e-9,
+                                                                      "igs": 0.0}),
+    "m.xdut.xopamp.xota.xm8.msky130_fd_pr__nfet_01v8":     ("bsim4", {"id": 40e-9, "1overf": 200e-9, "rd": 3e-9,
+                                                                      "igs": 0.0}),
+    "m.xdut.xopamp.xota.xm1.msky130_fd_pr__nfet_01v8_lvt": ("bsim4", {"id": 70e-9, "1overf": 35e-9, "igs": 2e-9}),
+    "m.xdut.xopamp.xota.xm3.msky130_fd_pr__pfet_01v8":     ("bsim4", {"id": 45e-9, "1overf": 80e-9}),
+    "m.xmr2.msky130_fd_pr__pfet_01v8":                     ("bsim4", {"id": 1e-9, "1overf": 2e-9}),
+    "r.xdut.xnetwork.xr2.rbody":                           ("other", {"thermal": 36e-9, "1overf": 0.0}),
+    "r.xdut.xnetwork.xr2.rhead":                           ("other", {"thermal": 13e-9, "1overf": 0.0}),
+    "r.xdut.xnetwork.xr1a.rbody":                          ("other", {"thermal": 12e-9, "1overf": 0.0}),
+    "rpd":                                                 ("other", {"thermal": 1e-19, "1overf": 0.0}),
+}
+
+
+def noise_text(elements=NOISE_ELEMENTS, frequency=100e3, reverse=False, skip=()):
+    lines, power = [], 0.0
+    for element, (style, sources) in elements.items():
+        total = math.sqrt(sum(value ** 2 for value in sources.values()))
+        power += total ** 2
+        head, joint = ("onoise.", ".") if style == "bsim4" else ("onoise_", "_")
+        lines.append(f"{head}{element} = {total:.10e}")
+        lines += [f"{head}{element}{joint}{source} = {value:.10e}" for source, value in sources.items()]
+    if reverse:
+        lines.reverse()
+    output = math.sqrt(power)
+    lines = [f"frequency = {frequency:.10e}", f"inoise_spectrum = {output / NOISE_GAIN:.10e}", *lines,
+             f"onoise_spectrum = {output:.10e}"]
+    return "".join(f"{line}\n" for line in lines if line.partition(" = ")[0] not in skip)
+
+
+def noise_folder(folder, **options):
+    (folder / "noise_devices.txt").write_text(noise_text(**options))
+    return folder
+
+
+def test_noise_contributors_known_answer(tmp_path):
+    referred, ranked = post.noise_contributors(noise_folder(tmp_path) / "noise_devices.txt")
+    assert [entry["device"] for entry in ranked] == ["xdut.xopamp.xota.xm7", "xdut.xopamp.xota.xm8",
+                                                     "xdut.xopamp.xota.xm3", "xdut.xopamp.xota.xm1",
+                                                     "xdut.xnetwork.xr2", "xdut.xnetwork.xr1a", "xmr2", "rpd"]
+    total = sum(sum(value ** 2 for value in sources.values()) for _, sources in NOISE_ELEMENTS.values())
+    assert referred == pytest.approx(math.sqrt(total) / NOISE_GAIN, rel=1e-9)
+    assert sum(entry["share_pct"] for entry in ranked) == pytest.approx(100.0, rel=1e-9)
+
+    first = ranked[0]
+    assert first["density"] == pytest.approx(math.sqrt(40e-9 ** 2 + 300e-9 ** 2 + 3e-9 ** 2) / NOISE_GAIN, rel=1e-6)
+    assert first["thermal"] == pytest.approx(math.hypot(40e-9, 3e-9) / NOISE_GAIN, rel=1e-6)
+    assert first["flicker"] == pytest.approx(300e-9 / NOISE_GAIN, rel=1e-6)
+    assert first["other"] == 0.0
+    assert first["share_pct"] == pytest.approx(100 * (40e-9 ** 2 + 300e-9 ** 2 + 3e-9 ** 2) / total, rel=1e-6)
+
+    # gate shot noise is neither thermal nor flicker
+    pair = next(entry for entry in ranked if entry["device"] == "xdut.xopamp.xota.xm1")
+    assert pair["other"] == pytest.approx(2e-9 / NOISE_GAIN, rel=1e-6)
+
+    # body and head of one kit resistor are one device
+    resistor = next(entry for entry in ranked if entry["device"] == "xdut.xnetwork.xr2")
+    assert resistor["thermal"] == pytest.approx(math.hypot(36e-9, 13e-9) / NOISE_GAIN, rel=1e-6)
+    assert resistor["flicker"] == 0.0
+
+
+def test_noise_ranking_in_either_order(tmp_path):
+    swapped = dict(NOISE_ELEMENTS)
+    swapped["m.xdut.xopamp.xota.xm7.msky130_fd_pr__nfet_01v8"] = NOISE_ELEMENTS[
+        "m.xdut.xopamp.xota.xm8.msky130_fd_pr__nfet_01v8"]
+    swapped["m.xdut.xopamp.xota.xm8.msky130_fd_pr__nfet_01v8"] = NOISE_ELEMENTS[
+        "m.xdut.xopamp.xota.xm7.msky130_fd_pr__nfet_01v8"]
+    for elements, first in ((NOISE_ELEMENTS, "xm7"), (swapped, "xm8")):
+        for reverse in (False, True):
+            path = noise_folder(tmp_path, elements=elements, reverse=reverse) / "noise_devices.txt"
+            _, ranked = post.noise_contributors(path)
+            assert ranked[0]["device"] == f"xdut.xopamp.xota.{first}"
+            assert ranked[0]["share_pct"] > ranked[1]["share_pct"]
+
+
+def test_noise_lists_five_devices(tmp_path, capsys):
+    figures, notes = figures_of(capsys, "noise", noise_folder(tmp_path))
+    rows = [note.split() for note in notes[2:]]
+    assert [row[1] for row in rows] == ["xdut.xopamp.xota.xm7", "xdut.xopamp.xota.xm8", "xdut.xopamp.xota.xm3",
+                                        "xdut.xopamp.xota.xm1", "xdut.xnetwork.xr2"]
+    assert float(rows[0][2]) == pytest.approx(math.sqrt(40 ** 2 + 300 ** 2 + 3 ** 2) / NOISE_GAIN, abs=0.01)
+    assert float(rows[0][5]) == pytest.approx(300 / NOISE_GAIN, abs=0.01)
+    assert figures["noise_top_share_pct"] == pytest.approx(float(rows[0][3]), abs=0.05)
+    assert not any("extracted" in note for note in notes)
+
+
+def test_noise_extracted_names(tmp_path, capsys):
+    elements = {name.replace("xota.xm7", "x12"): value for name, value in NOISE_ELEMENTS.items()}
+    _, notes = figures_of(capsys, "noise", noise_folder(tmp_path, elements=elements))
+    assert notes[2].split()[1] == "xdut.xopamp.x12"
+    assert "extracted netlist" in notes[-1]
+
+
+@pytest.mark.parametrize("text", [
+    noise_text(frequency=1e6),
+    noise_text(skip=("onoise.m.xdut.xopamp.xota.xm7.msky130_fd_pr__nfet_01v8",)),
+    noise_text(skip=("onoise.m.xdut.xopamp.xota.xm7.msky130_fd_pr__nfet_01v8.1overf",)),
+    noise_text(skip=("onoise_r.xdut.xnetwork.xr2.rbody", "onoise_r.xdut.xnetwork.xr2.rbody_thermal",
+                     "onoise_r.xdut.xnetwork.xr2.rbody_1overf")),
+    noise_text(skip=("onoise_spectrum",)),
+    noise_text(skip=("frequency",)),
+    noise_text().replace("inoise_spectrum = ", "inoise_total = "),
+    noise_text().replace("onoise_rpd_thermal = 1.0000000000e-19", "onoise_rpd_thermal = 1.0000000000e"),
+    noise_text().replace("onoise_rpd_thermal = 1.0000000000e-19", "onoise_rpd_thermal = nan"),
+    noise_text() + "Error: no such vector all\n",
+    noise_text() + noise_text().splitlines()[3] + "\n",
+    "",
+], ids=["frequency", "no-total", "lost-source", "lost-device", "no-output", "no-frequency", "integrated",
+        "cut-exponent", "nan", "error-line", "twice", "empty"])
+def test_noise_rejects(tmp_path, capsys, text):
+    (tmp_path / "noise_devices.txt").write_text(text)
+    assert_fails(capsys, "noise", tmp_path)
+
+
+def test_noise_missing_file(tmp_path, capsys):
+    assert_fails(capsys, "noise", tmp_path)
