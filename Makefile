@@ -68,11 +68,13 @@ crossings: layout
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
-# The datasheet's tables come from a whole run of lepif.toml and from the noise
-# and PSRR benches at every corner.
+# The datasheet's tables come from a whole run of lepif.toml, from the noise
+# and PSRR benches at every corner, and from the noise bench on the schematic
+# at tt, whose device names the contributor table needs.
 datasheet: layout model
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	$(SIGNOFF) sim $(CONFIG) noise -j 4 || status=1; \
+	$(SIGNOFF) sim signoff/schematic.toml noise --corner tt || status=1; \
 	$(SIGNOFF) sim $(CONFIG) psrr -j 4 || status=1; \
 	$(PYTHON) doc/datasheet.py || status=1; exit $$status
 
