@@ -34,6 +34,10 @@ C1_MAX_MV     = records.C1_EMPTY_MV
 RANGE_MIN_MV  = 0.0
 VDD_MIN       = records.VDD_MIN
 
+# The datasheet's rule keeps a margin over the least resetting width, because
+# mismatch and the crossings are not run in these records.
+PULSE_RULE_NS = 20
+
 
 class Missing(Exception):
     """A figure that the run did not print, for a reason it gave."""
@@ -244,8 +248,10 @@ def main():
     if least is not None and complete:
         below = max((width for width in WIDTHS if width < least), default=None)
         between = f" The {below} ns pulse does not reset it at every corner." if below else ""
-        pulse_rule = (f"A PD pulse must last at least {least:g} ns, the least listed width that resets the "
-                      f"filter at every corner.{between}")
+        rule = max(PULSE_RULE_NS, least)
+        pulse_rule = (f"A PD pulse must last at least {rule:g} ns. The least listed width that resets the "
+                      f"filter at every corner is {least:g} ns.{between} The margin is kept because mismatch "
+                      "and the crossings are not run here.")
     else:
         pulse_rule = "No least PD pulse is given, because the run failed at some corner (see section 4)."
 
