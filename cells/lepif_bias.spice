@@ -26,7 +26,6 @@ XMP2  VCP   VCP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.92   l=1.00 ad=1.14
 * and holds the noise-sized NMOS mirror 55 mV or more over its Vdsat at every
 * corner, while XMP3 keeps as much at ss, 1.62 V, 125 C. VCN is held at VDD in
 * power-down, so the NMOS cascodes conduct from the first ns of a release.
-XMP3 keeps as much at ss, 1.62 V, 125 C.
 XMP3  VCN   PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.09   l=0.28 ad=0.90 as=0.90 pd=6.76 ps=6.76  $ gm/Id 8  Id 20u  Id/W 6.482u  units 1
 XMN3  VCN   VCN   sn3   VSS  sky130_fd_pr__nfet_01v8     w=0.42   l=0.80 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ gm/Id 3.05  Id 20u  Id/W 47.38u  units 1
 XSN3  sn3   PDB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=4.00   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ switch  footswitch, 5 mV at 20 uA  units 1

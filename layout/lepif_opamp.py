@@ -22,6 +22,7 @@
 #    runs them up to its met4 tracks and labels the ports there.
 
 import argparse
+import itertools
 import re
 import sys
 from dataclasses import dataclass
@@ -898,10 +899,12 @@ def draw_bias(layout):
     array.append(_bias_segments(cell, upper_y, lower[::-1]))
     array_right = max(row.box.right for row in array[1])
 
-    # VCN diode, VCN clamp and the pfet rows
+    # VCN diode with its footswitch, and the pfet rows
+    # The footswitch's gate row faces down, where a PDB bar can run under the
+    # pfet rows to its column.
     top_y = snap(max(row.box.top for row in array[1]) + 1.8)
-    clamp_n = mos(cell, 0, top_y, dev["XCN3"])
-    diode_n = mos(cell, snap(clamp_n.box.right + 0.6), top_y, dev["XMN3"], dummies=1)
+    switch_n = mos(cell, 0, top_y, dev["XSN3"], gates={"XSN3": "bottom"})
+    diode_n = mos(cell, snap(switch_n.box.right + 0.6), top_y, dev["XMN3"], dummies=1)
     mirror, cascode = dev["XMP1"], dev["XMP3"]
     x = snap(diode_n.box.right + 1.5)
     family = []
@@ -910,15 +913,16 @@ def draw_bias(layout):
         segment = mos(cell, x, top_y, device, "A" * count, dummies=1, whole=False)
         family.append(segment)
         x = segment.diff.right + BIAS_BREAK
-    clamps_p = mos(cell, snap(x + 0.3), top_y, [dev["XCP1"], dev["XCP2"]], "AB")
+    clamp_vcn = mos(cell, snap(x + 0.3), top_y, dev["XCN3"])
+    clamps_p = mos(cell, snap(clamp_vcn.diff.right + 0.6), top_y, [dev["XCP1"], dev["XCP2"]], "AB")
     diode_p = mos(cell, snap(clamps_p.diff.right + 0.6), top_y, dev["XMP2"], dummies=1)
-    pfets = family + [clamps_p, diode_p]
+    pfets = family + [clamp_vcn, clamps_p, diode_p]
     # one psdm box over the pfet rows, as for the nsdm of the array
     rect(cell, "psdm", um(*_grow(_join(*(_nmbox(row.diff) for row in pfets)), IMPLANT)))
     nring = guard_ring(cell, um(*_join(*(_nmbox(row.box) for row in pfets))), "n")
 
     # footswitches under their own columns, tops aligned
-    columns = {"PDI": clamp_n.diff.center().x, "VCN": diode_n.diff.center().x,
+    columns = {"VCN": diode_n.stripes("VCN")[0].center().x,
                "PBIAS": family[len(family) // 2].diff.center().x,
                "PDB": clamps_p.diff.center().x, "VCP": diode_p.diff.center().x}
     columns["IBIAS"] = snap(nring.box.right + 1.0)
@@ -976,18 +980,24 @@ def draw_bias(layout):
 
     # top band straps
     tracks = family[0].tracks()
-    bars.append(("VCN", strap(cell, clamp_n.stripes("VCN") + diode_n.stripes("VCN"), tracks[0])))
-    strap(cell, clamp_n.stripes("VSS") + diode_n.stripes("VSS") + [left_side], tracks[1])
-    bars.append(("VCN", strap(cell, diode_n.gate("VCN"), diode_n.gate("VCN")[0].center().y)))
-    bars.append(("PDI", strap(cell, clamp_n.gate("PDI"), clamp_n.gate("PDI")[0].center().y)))
+    # The VCN diode's drain meets its gate bar on met1, since its diffusion is
+    # too short for a strap beside the sn3 one. The PDB bar sits 20 nm low to
+    # keep met2 spacing to the straps on the lowest track.
+    gate = diode_n.gate("VCN")[0]
+    drain = min(diode_n.stripes("VCN"), key=lambda box: abs(box.center().x - gate.center().x))
+    rect(cell, "met1", db.DBox(gate.right, drain.top - 0.2, drain.right, gate.top))
+    strap(cell, switch_n.stripes("sn3") + diode_n.stripes("sn3"), tracks[0] + 0.05)
+    strap(cell, switch_n.stripes("VSS") + [left_side], tracks[1])
+    bars.append(("VCN", strap(cell, [gate], gate.center().y)))
+    bars.append(("PDB", strap(cell, switch_n.gate("PDB"), switch_n.gate("PDB")[0].center().y - 0.02)))
     bars.append(("PBIAS", strap(cell, _bias_stripes(family, "PBIAS") + clamps_p.stripes("PBIAS"), tracks[0])))
+    bars.append(("VCN", strap(cell, _bias_stripes(family, "VCN") + clamp_vcn.stripes("VCN"), tracks[1])))
     bars.append(("VCP", strap(cell, clamps_p.stripes("VCP") + diode_p.stripes("VCP"), tracks[1])))
-    bars.append(("VCN", strap(cell, _bias_stripes(family, "VCN"), tracks[2])))
     strap(cell, _bias_stripes(family, "VDD") + diode_p.stripes("VDD") + nring.sides[2:], tracks[4])
-    for stripe in clamps_p.stripes("VDD"):
+    for stripe in clamp_vcn.stripes("VDD") + clamps_p.stripes("VDD"):
         rect(cell, "met1", db.DBox(stripe.left, nring.sides[0].top, stripe.right, stripe.bottom))
-    for row, net in ((family, "PBIAS"), ([clamps_p], "PDB"), ([diode_p], "VCP")):
-        gates = _bias_gates(row, net)
+    for rows, net in ((family, "PBIAS"), ([clamp_vcn, clamps_p], "PDB"), ([diode_p], "VCP")):
+        gates = _bias_gates(rows, net)
         bars.append((net, strap(cell, gates, max(gate.center().y for gate in gates))))
 
     # met3 columns and top-edge pads
@@ -1104,114 +1114,162 @@ def _ota_outside(box, margin):
               _up(nm(box.right) + edge, step) - edge, _up(nm(box.top) + edge, step) - edge)
 
 
+def _ota_mirrored(slots):
+    """Letters A to D, slots places each, in a row whose mirror image swaps A
+    with B and C with D. Of all such rows the one whose centroids lie nearest
+    the middle, then whose A-B and C-D spreads agree best, is returned."""
+    places = 2 * slots
+    best = None
+    for right in itertools.product("ABCD", repeat=places):
+        if right.count("A") + right.count("B") != slots:
+            continue
+        centre = {letter: sum(k + 0.5 for k, c in enumerate(right) if c == letter) for letter in "ABCD"}
+        spread = {group: sum((k + 0.5) ** 2 for k, c in enumerate(right) if c in group) for group in ("AB", "CD")}
+        cost = (abs(centre["A"] - centre["B"]) + abs(centre["C"] - centre["D"]),
+                abs(spread["AB"] - spread["CD"]), right)
+        if best is None or cost < best:
+            best = cost
+    right = "".join(best[2])
+    return right.translate(str.maketrans("ABCD", "BADC"))[::-1] + right
+
+
 def draw_ota(layout):
     """Cell "lepif_ota": the OTA of lepif_ota.spice less its tail (XM0, XS0),
     whose drain is the port tail. Returns the cell and its met3 port pads."""
     cell = layout.create_cell("lepif_ota")
     dev = read_spice("lepif_ota")
+    margin = OTA_RING_GAP + OTA_RING_WIDTH + IMPLANT / 1000
+    well = OTA_RING_GAP + OTA_RING_WIDTH + NWELL / 1000
+
+    # ------------------------------------------------------------------------
+    # NMOS mirror
+    # ------------------------------------------------------------------------
+
+    # ABBA runs with two dummies a side. Both row ends fall on y7, which is
+    # the cascode's source, never on n6 or OUT1.
+    m7, m8 = dev["XM7"], dev["XM8"]
+    if m7.units != m8.units or m7.units % 2:
+        raise ValueError("lepif_ota: XM7 and XM8 need one even unit count")
+    nmirror = _ota_mos(cell, 0, 0, [m7, m8], "ABBA" * (m7.units // 2), dummies=2)
 
     # ------------------------------------------------------------------------
     # Input pair
     # ------------------------------------------------------------------------
 
     # The second row mirrors the first and its gate sides, so the two INN
-    # bars face each other between the rows and join on met1. With eight
-    # units a device, its fingers come in pairs around a drain, so the row
-    # ends and their dummies sit on tail, never on d1 or d2.
+    # bars face each other between the rows and join on met1. Fingers come in
+    # pairs around a drain, in ABBA order, so the row ends and their dummies
+    # sit on tail, never on d1 or d2.
     pair = [dev["XM1"], dev["XM2"]]
-    half = "A" * (dev["XM1"].units // 4) + "B" * (dev["XM2"].units // 4)
-    low = _ota_mos(cell, 0, 0, pair, half + half[::-1], {"XM1": "top", "XM2": "bottom"},
-                   dummies=1, whole=False)
-    high = _ota_mos(cell, 0, low.box.top + 0.6, pair, half[::-1] + half, {"XM1": "bottom", "XM2": "top"},
+    if dev["XM1"].units != dev["XM2"].units or dev["XM1"].units % 8:
+        raise ValueError("lepif_ota: the cross-quad needs XM1 and XM2 at one unit count, a multiple of 8")
+    lower = "".join(2 * letter for letter in "ABBA" * (dev["XM1"].units // 8))
+    upper = lower.translate(str.maketrans("AB", "BA"))
+    y = nmirror.box.top + OTA_GROUP + margin
+    low = _ota_mos(cell, margin, y, pair, lower, {"XM1": "top", "XM2": "bottom"}, dummies=1, whole=False)
+    high = _ota_mos(cell, margin, low.box.top + 0.6, pair, upper, {"XM1": "bottom", "XM2": "top"},
                     dummies=1, whole=False)
     for bar in high.gate("INN"):
         rect(cell, "met1", db.DBox(bar.left, low.gate("INN")[0].bottom, bar.right, bar.top))
     pair_ring = guard_ring(cell, low.box + high.box, "p", OTA_RING_WIDTH, OTA_RING_GAP)
 
     # ------------------------------------------------------------------------
-    # NMOS mirror, cascodes, park switch
+    # Park switch and NMOS cascodes
     # ------------------------------------------------------------------------
 
-    half = "A" * (dev["XM7"].units // 2) + "B" * (dev["XM8"].units // 2)
-    nx, ny = pair_ring.box.right + OTA_GROUP, pair_ring.inner.bottom
-    nmirror = _ota_mos(cell, nx, ny, [dev["XM7"], dev["XM8"]], half + half[::-1], dummies=1)
-    park = _ota_mos(cell, nmirror.box.right + 0.6, ny, dev["XPK"])
+    # The park sits on the pair ring, which takes its source.
+    width = _ota_box(layout, dev["XPK"]).width()
+    park = _ota_mos(cell, pair_ring.box.right - width, pair_ring.box.top + 0.6, dev["XPK"])
+
     # Cascode islands of two fingers share their drain, so their dummies sit
-    # on the mirror nodes y7 and y8 rather than on n6 and OUT1.
-    order = [(dev["XM7C"], 2)] * (dev["XM7C"].units // 2) + [(dev["XM8C"], 2)] * (dev["XM8C"].units // 2)
-    ny = max(nmirror.box.top, park.box.top) + OTA_GROUP
-    ncascode = _ota_islands(cell, nx, ny, order, 0.4)
+    # on y7 and y8 rather than on n6 and OUT1.
+    islands = [(dev[name], 2) for name in ("XM7C", "XM8C", "XM8C", "XM7C") * (dev["XM7C"].units // 4)]
+    if len(islands) * 2 != dev["XM7C"].units + dev["XM8C"].units:
+        raise ValueError("lepif_ota: XM7C and XM8C need one unit count, a multiple of 4")
+    width = _ota_box(layout, dev["XM7C"], "AA", dummies=1, whole=False).width()
+    x = pair_ring.box.right - len(islands) * width - (len(islands) - 1) * 0.4
+    ncascode = _ota_islands(cell, x, park.box.top + OTA_GROUP, islands, 0.4)
+    left_edge = max(pair_ring.box.right, park.box.right, ncascode[-1].box.right)
 
     # ------------------------------------------------------------------------
     # PMOS cascodes and mirror
     # ------------------------------------------------------------------------
 
-    # Two-finger islands keep the dummies off d1, d2, n6 and OUT1.
-    side = [(dev["XM5C"], 2)] * (dev["XM5C"].units // 4) + [(dev["XM6C"], 2)] * (dev["XM6C"].units // 4)
-    order = side + [(dev["XM3C"], 2)] * (dev["XM3C"].units // 2) + [(dev["XM4C"], 2)] * (dev["XM4C"].units // 2)
-    order += side[::-1]
-    py = (max(pair_ring.box.top, ncascode[0].box.top) + OTA_GROUP
-          + OTA_RING_GAP + OTA_RING_WIDTH + NWELL / 1000)
-    pcascode = _ota_islands(cell, 0, py, order, 0.3)
+    # XM3 with XM5 and XM4 with XM6 take mirrored places, so the two halves
+    # see the same row ends and neighbours. Mirror fingers come in pairs around
+    # a drain, so the mirror's row ends are VDD.
+    names = ("XM3", "XM4", "XM5", "XM6")
+    if len({dev[name].units for name in names}) > 1 or dev["XM3"].units % 2:
+        raise ValueError("lepif_ota: XM3 to XM6 need one even unit count")
+    cascodes = tuple(name + "C" for name in names)
+    if len({dev[name].units for name in cascodes}) > 1 or dev["XM3C"].units % 2:
+        raise ValueError("lepif_ota: XM3C to XM6C need one even unit count")
+    # lines in the gap between the columns
+    x = {"d1": left_edge + 0.3 + OTA_LINE / 2}
+    x["d2"] = x["d1"] + OTA_PITCH
+    x["n6"] = x["d2"] + OTA_PITCH
+    x["OUT1"] = x["n6"] + 1.2
+    px = x["OUT1"] + OTA_PAD / 2 + 0.3 + well
+    py = nmirror.box.top + OTA_GROUP + well
+    letters = dict(zip("ABCD", cascodes))
+    order = [(dev[letters[c]], 2) for c in _ota_mirrored(dev["XM3C"].units // 2)]
+    pcascode = _ota_islands(cell, px, py, order, 0.3)
 
-    devices = [dev["XM3"], dev["XM4"], dev["XM5"], dev["XM6"]]
-    half = "".join(letter * (dev[name].units // 2) for letter, name in zip("ACDB", ("XM3", "XM5", "XM6", "XM4")))
+    devices = [dev[name] for name in names]
+    pattern = "".join(2 * c for c in _ota_mirrored(dev["XM3"].units // 2))
+    sides = {"XM3": "top", "XM5": "top", "XM4": "bottom", "XM6": "bottom"}
     left, right = pcascode[0].box.left, pcascode[-1].box.right
-    width = _ota_box(layout, devices, half + half[::-1], dummies=1).width()
+    width = _ota_box(layout, devices, pattern, sides, dummies=1).width()
     pmirror = _ota_mos(cell, (left + right - width) / 2, pcascode[0].box.top + OTA_GROUP,
-                       devices, half + half[::-1], dummies=1)
-    n_ring = guard_ring(cell, db.DBox(left, py, right, pmirror.box.top), "n", OTA_RING_WIDTH, OTA_RING_GAP)
-
-    # ------------------------------------------------------------------------
-    # Outer ring
-    # ------------------------------------------------------------------------
-
-    inside = db.DBox(min(pair_ring.box.left, n_ring.box.left), pair_ring.box.bottom,
-                     max(n_ring.box.right, park.box.right, ncascode[-1].box.right), n_ring.box.top)
-    inside = _ota_outside(inside, OTA_OUTER_GAP + OTA_RING_WIDTH + IMPLANT / 1000)
-    probe = layout.create_cell("ota_probe")
-    outer = guard_ring(probe, inside, "p", OTA_RING_WIDTH, OTA_OUTER_GAP).box
-    layout.delete_cell(probe.cell_index())
+                       devices, pattern, sides, dummies=1)
+    n_ring = guard_ring(cell, db.DBox(min(left, pmirror.box.left), py, max(right, pmirror.box.right),
+                                      pmirror.box.top), "n", OTA_RING_WIDTH, OTA_RING_GAP)
 
     # ------------------------------------------------------------------------
     # Line plan
     # ------------------------------------------------------------------------
 
-    x = {"INN": outer.left + OTA_SUPPLY + 0.3 + OTA_PAD / 2}
+    # Lines of the pair and the NMOS cascodes run over the left column, those
+    # between the two columns in the gap, and those of the PMOS rows over the
+    # n ring, so that no met2 bar crosses a row of another group.
+    inside = db.DBox(min(pair_ring.box.left, nmirror.box.left), nmirror.box.bottom,
+                     max(nmirror.box.right, n_ring.box.right), max(n_ring.box.top, ncascode[0].box.top))
+    inside = _ota_outside(inside, OTA_OUTER_GAP + OTA_RING_WIDTH + IMPLANT / 1000)
+    outer_left = inside.left - OTA_OUTER_GAP - OTA_RING_WIDTH - IMPLANT / 1000
+
+    x["INN"] = outer_left + OTA_SUPPLY + 0.3 + OTA_PAD / 2
     x["tail"] = x["INN"] + OTA_PORT_PITCH
     x["INP"] = x["tail"] + OTA_PORT_PITCH
-    x["d1"] = x["INP"] + OTA_PITCH + 0.1
-    x["d2"] = x["d1"] + OTA_PITCH
-    vdd = [x["INP"] + OTA_PAD / 2 + 0.3]
-    x["d1 up"] = max(vdd[0] + OTA_SUPPLY + 0.3 + OTA_LINE / 2, x["d2"] + OTA_PITCH)
-    vdd.append(x["d1 up"] + OTA_LINE / 2 + 0.3)
+    x["y7"] = x["INP"] + 1.2
+    x["y8"] = x["y7"] + OTA_PITCH
+    x["VCN"] = x["y8"] + 1.2
+    x["PDI"] = x["VCN"] + OTA_PORT_PITCH
+    vdd = [n_ring.box.left + 0.3]
+    x["d1 up"] = vdd[0] + OTA_SUPPLY + 0.3 + OTA_LINE / 2
     for net, before in (("x3", "d1 up"), ("x5", "x3"), ("d2 up", "x5"), ("x6", "d2 up"), ("x4", "x6")):
         x[net] = x[before] + OTA_PITCH
-    x["y7"] = nmirror.diff.left + 0.5
-    x["y8"] = x["y7"] + OTA_PITCH
-    x["n6"] = max(x["x4"], x["y8"]) + OTA_PITCH
-    x["VCP"] = x["n6"] + OTA_PITCH + 0.2
-    for net, before in (("OUT1", "VCP"), ("VCN", "OUT1"), ("PDI", "VCN")):
-        x[net] = x[before] + OTA_PORT_PITCH
-
-    # The PDI bar runs at the park gate's height, which is that of the NMOS
-    # mirror's lower tracks, so it must not turn back over the mirror.
-    x["PDI"] = max(x["PDI"], park.box.right + 0.3 + OTA_LINE / 2)
+    x["VCP"] = x["x4"] + 1.2
+    vdd.append(x["VCP"] + OTA_PAD / 2 + 0.3)
+    if x["PDI"] + OTA_PAD / 2 + 0.3 > x["d1"] - OTA_LINE / 2:
+        raise ValueError("lepif_ota: the left column is too narrow for its lines")
 
     # The ring widens where the pads need more room than the devices.
-    short = x["PDI"] + OTA_PAD / 2 + 0.3 - (outer.right - OTA_SUPPLY)
+    short = vdd[-1] + OTA_SUPPLY + 0.3 - (inside.right + OTA_OUTER_GAP + OTA_RING_WIDTH
+                                          + IMPLANT / 1000 - OTA_SUPPLY)
     if short > 0:
         inside = _ota_outside(db.DBox(inside.left, inside.bottom, inside.right + short, inside.top), 0)
     ring = guard_ring(cell, inside, "p", OTA_RING_WIDTH, OTA_OUTER_GAP)
     outer = ring.box
 
-    landings = {}
+    landings, crossing = {}, []
 
     def land(bar, *lines):
         for line in lines:
             via_stack(cell, "met2", "met3", db.DBox(x[line] - OTA_LINE / 2, bar.bottom,
                                                       x[line] + OTA_LINE / 2, bar.top))
             landings.setdefault(line, []).append(bar.center().y)
+            if line in ("d1", "d2", "n6", "OUT1"):
+                crossing.append((bar.bottom, bar.top))
 
     def join(rows, net, y, lines=None):
         lines = lines or [net]
@@ -1245,15 +1303,28 @@ def draw_ota(layout):
     gates([row.gate("VCN")[0] for row in ncascode], "VCN")
     join([park], "OUT1", park.tracks()[0])
     gates(park.gate("PDI"), "PDI")
-    for stripe in nmirror.stripes("VSS") + park.stripes("VSS"):
+    for stripe in park.stripes("VSS"):
+        rect(cell, "met1", db.DBox(stripe.left, pair_ring.sides[1].bottom, stripe.right, stripe.bottom))
+    for stripe in nmirror.stripes("VSS"):
         rect(cell, "met1", db.DBox(stripe.left, ring.sides[0].bottom, stripe.right, stripe.bottom))
 
     # ------------------------------------------------------------------------
     # PMOS straps
     # ------------------------------------------------------------------------
 
-    nets = ("x3", "x5", "d1", "x6", "n6", "d2", "x4", "OUT1")
-    for net, y in zip(nets, _ota_spread(pcascode[0], len(nets))):
+    # Bars of both columns meet on the gap lines, so those of the PMOS
+    # cascodes take tracks clear of the bars that came from the left.
+    usable = pcascode[0].tracks()[1:-1]
+    clear = [y for y in usable if all(y + 0.3 <= low or high <= y - 0.3 for low, high in crossing)]
+    gap_nets, own_nets = ("d1", "n6", "d2", "OUT1"), ("x3", "x5", "x6", "x4")
+    if len(clear) < len(gap_nets):
+        raise ValueError("lepif_ota: too few clear tracks on the PMOS cascodes")
+    step = len(clear) / len(gap_nets)
+    taken = {net: clear[int(k * step + step / 2)] for k, net in enumerate(gap_nets)}
+    rest = [y for y in usable if all(abs(y - t) > 0.4 for t in taken.values())]
+    step = len(rest) / len(own_nets)
+    taken.update({net: rest[int(k * step + step / 2)] for k, net in enumerate(own_nets)})
+    for net, y in taken.items():
         join(pcascode, net, y, [net, net + " up"] if net in ("d1", "d2") else None)
     gates([row.gate("VCP")[0] for row in pcascode], "VCP")
 
@@ -1270,8 +1341,6 @@ def draw_ota(layout):
     # Pair ring to the outer ring
     # ------------------------------------------------------------------------
 
-    inner, outer_side = pair_ring.sides[0], ring.sides[0]
-    rect(cell, "met1", db.DBox(inner.left, outer_side.bottom, inner.right, inner.top))
     inner, outer_side = pair_ring.sides[2], ring.sides[2]
     rect(cell, "met1", db.DBox(outer_side.left, inner.bottom, inner.right, inner.top))
 
@@ -1286,6 +1355,8 @@ def draw_ota(layout):
             wire(cell, "met3", [(x[line], min(heights)), (x[line], top - OTA_LINE / 2)], OTA_LINE)
             ports[line] = [rect(cell, "met3", db.DBox(x[line] - OTA_PAD / 2, top - OTA_PAD_HEIGHT,
                                                        x[line] + OTA_PAD / 2, top))]
+        elif len(heights) < 2:
+            raise ValueError(f"lepif_ota: line {line} lands once")
         else:
             wire(cell, "met3", [(x[line], min(heights)), (x[line], max(heights))], OTA_LINE)
 

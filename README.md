@@ -33,13 +33,19 @@ following table.
 
 `layout/lepif_opamp.py`, a klayout.db script run by `make layout`, draws lepif_opamp into
 `build/gds/lepif_opamp.gds`. It reads every width, length and unit count from the SPICE lines of the
-four blocks, so that a re-size is a re-run. The input pair is a two-row common-centroid array with
-dummies in its own guard ring. The PMOS 1:2 mirror, the NMOS 1:1 mirror and the NBIAS array (the
-reference diode, the bias legs and the tail, 34 units of 5.24/1.0) are common-centroid arrays of equal
-units with dummies, and the output stage's load is 75 units of the PBIAS leg's 20 uA unit. The blocks
-sit side by side under a channel of met4 tracks, one a net, where every port is labelled. The cell is
-12,183 um2. `signoff run signoff/opamp.toml` finds it clean in the kit's KLayout deck and in Magic's
-full rules, matches it to the schematic with Magic and netgen, and extracts it with capacitance only.
+four blocks, so that a re-size is a re-run. The blocks sit side by side under a channel of met4
+tracks, one a net, where every port is labelled. The bias block holds the NBIAS array (the reference
+diode, the bias legs and the OTA's tail, 54 units of 5.24/1.0 in two rows, the upper one the lower
+turned by 180 degrees) with dummies, its footswitches, the pfet legs and clamps in one n ring, and the
+44.7 um PBIAS capacitor beside them. In the OTA the NMOS 1:1 mirror is one row along the bottom,
+ABBAABBA with two dummies a side. Above it the input pair's common-centroid cross-quad (two rows of 16
+fingers) sits with dummies in its own guard ring, under the park switch and the NMOS cascodes, and
+beside them the PMOS cascodes and the 1:1 PMOS mirror share one n ring. The mirror row puts XM3 and
+XM4, and likewise XM5 and XM6, at mirrored places, with every device's centroid in the middle of the
+row. No dummy sits on d1, d2, n6 or OUT1. The output stage's load is 75 units of the PBIAS leg's
+20 uA unit. The cell is 222.5 x 77.5 um, 17,251 um2. `signoff run signoff/opamp.toml` finds it clean
+in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), matches
+it to the schematic with Magic and netgen, and extracts it with capacitance only.
 
 ![Layout of lepif_opamp](doc/layout.png)
 
