@@ -6,7 +6,8 @@ LEPIF design review
 
 Before design, the plan of LEPIF was worked through case by case against the specification alone,
 and a second reading of the plan added one more case (F1 to F13). The first circuit, with every row
-met on the schematic, was then read in the same way (F14 to F18). Each finding below states the
+met on the schematic, was then read in the same way (F14 to F18), then the drawn op-amp (F19 to F25)
+and the fourth plan, which adds the noise, power and load budgets (F26 to F30). Each finding below states the
 failing case, its severity, the fix that the design carries, and the run or test that covers it.
 Figures are from `signoff run signoff/lepif.toml` at the five corners, with lepif_opamp extracted
 from its layout and lepif_network simulated from its schematic, unless the row says otherwise. Rows
@@ -32,21 +33,22 @@ The findings are listed in the following table.
        a crossover of 260 MHz needed Cc small enough to leave under 52 degrees.
      - GBW of at least 220 MHz at every corner, read at 10 MHz. The phase margin is read only at the
        crossover.
-     - Own row gbw (gbw bench, lepif_opamp alone): 221 to 288 MHz at three corners, 209 MHz at
-       ss_hot and 169 MHz at ff_hot, out of reach after three attempts and open in pending. Row f3db:
-       0.946 to 0.967.
+     - Own row gbw (gbw bench, lepif_opamp alone): 285 MHz at ff_cold, 217 to 219 MHz at tt and
+       ss_cold, 205 MHz at ss_hot and 166 MHz at ff_hot, out of reach after three attempts and open in
+       pending. Row f3db: 0.946 to 0.966.
    * - F2
      - serious
      - Cc and Rz move with the passive corner and 1/gm2 with temperature, so a 4 degree spread
        between tt and the corners was too little.
      - 57 degrees budgeted at every corner, with ff_cold on low passives and ff_hot on high.
-     - Row phase_margin: 64.0 degrees at ff_cold, 64.7 at ss_hot, 71.1 at tt. The crossings with tt
-       and low or high passives give 63.8 and 77.1 degrees (`signoff run signoff/crossings.toml`).
+     - Row phase_margin: 63.7 degrees at ff_cold, 64.3 at ss_hot, 68.8 at tt. The crossings with tt
+       and low or high passives give CROSS_TT_LOW and CROSS_TT_HIGH degrees (`signoff run signoff/crossings.toml`).
    * - F3
      - serious
      - A PMOS mirror at L = 0.18 um gave a mirror pole near 1 GHz and 3.6 to 4.5 mV of offset.
-     - Mirrors at L = 0.28 um with W L of about 4.9 um2 per 50 uA unit, Cc of 0.9 pF.
-     - Stretch row offset_sigma: 3.69 mV over 40 seeds. Row phase_margin. The gbw bench log lists the
+     - Mirrors at L = 0.28 um with W L of about 4.9 um2 per 50 uA unit, Cc of 0.9 pF. The noise
+       re-size (F27) made the PMOS mirrors 32/0.35 um at 100 uA and the NMOS mirror 32.6/4.0 um.
+     - Stretch row offset_sigma: 2.34 mV over 40 seeds. Row phase_margin. The gbw bench log lists the
        op-amp's poles and zeros from pz, in MHz. It runs on the op-amp alone, because pz lists the
        poles of every circuit in a deck, and the loop deck's closed filter would double them.
    * - F4
@@ -55,22 +57,24 @@ The findings are listed in the following table.
        clipped step could still settle on its clipped level.
      - Both mirror input legs cascoded, so mirror drains match. Settling is measured against the
        part's own start level plus the ideal step.
-     - Rows settle_rise_mismatch and settle_fall_mismatch: at most 4.995 R1C1 over 10 seeds at
-       ss_cold and ss_hot. Own rows step_ratio_rise and step_ratio_fall: 0.9990 at worst.
+     - Rows settle_rise_mismatch and settle_fall_mismatch: at most 4.945 R1C1 over 10 seeds at
+       ss_cold and ss_hot. Own rows step_ratio_rise and step_ratio_fall: 0.9994 at worst.
    * - F5
      - serious
      - One series cascode-bias branch needed VCP above VCN, about 1.9 V, so the NMOS mirror fell into
        triode at 1.62 V.
      - Two legs, VCN from a PBIAS-fed NMOS diode and VCP from an NBIAS-fed PMOS diode.
      - Own row sat_margin (opmargin bench), run on the schematic by `signoff/schematic.toml`,
-       because device probes do not survive extraction. Row dc_gain at ss_cold: 0.9993.
+       because device probes do not survive extraction: 55.1 mV at worst (ss_hot and ss_hot_high)
+       over its eleven corners. Row dc_gain at ss_cold: 0.9996.
    * - F6
      - serious
      - An nfet_01v8 C1 switch with 0.8 V terminals was about 9 kOhm at ss_cold, and a mid-rail IBIAS
        switch did not conduct there.
-     - nfet_01v8_lvt C1 switch of 40/0.15. Every power-down cut is a footswitch on VSS or a gate
-       clamp to a rail.
-     - Own row c1_release (wakeup bench): 5.9 mV at ss_cold, 0.6 mV at tt, 7.6 mV at the cold
+     - nfet_01v8_lvt C1 switch, 40/0.15 in the plan and 64/0.15 as built
+       (doc/notes/c1_switch_crossing.rst). Every power-down cut is a footswitch on VSS or a gate clamp
+       to a rail.
+     - Own row c1_release (wakeup bench): C1REL_SS_COLD mV at ss_cold, C1REL_TT mV at tt, C1REL_CROSS mV at the cold
        low-supply crossing.
    * - F7
      - serious
@@ -100,7 +104,7 @@ The findings are listed in the following table.
    * - F12
      - rejected
      - A triode MOS Rz biased from a replica cannot be biased at ss_cold and 1.62 V.
-     - Rz stays in res_high_po, now about 540 Ohm, and the phase margin budget carries its spread.
+     - Rz stays in res_high_po, now about 900 Ohm, and the phase margin budget carries its spread.
      - Row phase_margin at five corners.
    * - F13
      - serious
@@ -124,14 +128,15 @@ The findings are listed in the following table.
      - Loads estimated in the schematics until drawn, the output stage at 1.5 mA and Rz re-tuned to
        about 610 Ohm on the extracted op-amp (doc/notes/phase_margin_crossing.rst). Dummies kept off
        the mirror nodes (doc/notes/layout_dummies.rst).
-     - Own row phase_margin_ss_cold_low in `signoff/crossings.toml`: 61.8 degrees, extracted op-amp.
+     - Own row phase_margin_ss_cold_low in `signoff/crossings.toml`: 62.0 degrees, extracted op-amp,
+       with Rz now about 900 Ohm (doc/notes/noise_mirrors.rst).
    * - F16
      - serious
      - With 5 pF on the bias line the release delay, charged by a copy of PBIAS, fell to 9 to 29 ns,
        the follower was 145 mV from VREF at RELB, and VOUT left its range at ss_cold.
      - The delay is timed by a PMOS held on by PDI, whose current depends on VDD alone, and PBIAS is
        decoupled by 2 pF (doc/notes/release_timer.rst).
-     - Own rows wakeup_line (1.22 us at worst), follower_line (2.9 mV) and range_line (137 mV),
+     - Own rows wakeup_line (WAKE_LINE us at worst), follower_line (FOLLOW_LINE mV) and range_line (RANGE_LINE mV),
        wakeup bench with 5 pF on IBIAS, five corners and the crossings.
    * - F17
      - minor
@@ -144,6 +149,90 @@ The findings are listed in the following table.
        gbw.sp read at 1 kHz beside its 1 kH inductor.
      - Comments corrected. The gbw bench's inductor is 1 GH and the DC gain is read at 10 Hz.
      - Read again with this table.
+   * - F19
+     - serious
+     - The release timer runs on VDD alone, so with IBIAS arriving 0.4 us after PD falls C1 opened
+       under a dead op-amp, and when the bias came VOUT fell to 0.07 V at ff_cold. The wakeup row
+       still passed.
+     - A bias-ready detector holds the delay capacitor empty until the PBIAS leg carries 75 % of the
+       current that the IBIAS diode asks of it (doc/notes/bias_ready.rst).
+     - Own rows wakeup_late04, follower_late04, range_late04, wakeup_late2, follower_late2 and
+       range_late2 (wakeup bench, IBIAS 0.4 us and 2 us late, 5 pF on the line) at every corner and
+       crossing: LATE_SUMMARY.
+   * - F20
+     - serious
+     - No load range was stated, and 4 pF left 53.2 degrees at ss, 1.62 V, -40 C, low passives.
+     - A stated range of 1 to 3 pF (F28), held.
+     - Own rows phase_margin_1p and phase_margin_3p (loop bench), lepif.toml and crossings.toml: 60.3
+       degrees with 3 pF at ff_cold and 58.3 at the cold low-supply crossing, 65.5 with 1 pF at worst.
+   * - F21
+     - minor
+     - Every figure of lepif.toml is labelled "met on the schematic", because lepif_network is not
+       drawn.
+     - The README and the datasheet say which cell is extracted beside each figure, until the network
+       is drawn.
+     - Open until lepif_network is drawn (item network_layout of `signoff/pending`).
+   * - F22
+     - minor
+     - The NMOS mirror row was ABBA with one dummy a side, and XM3 sat at the ends of the PMOS row with
+       XM4 in its centre.
+     - The NMOS mirror row is ABBAABBA with two dummies a side, and the PMOS row places XM3 and XM4,
+       and XM5 and XM6, at mirrored places with every centroid in the middle of the row.
+     - Stretch row offset_sigma on the redrawn op-amp: 2.34 mV over 40 seeds.
+   * - F23
+     - minor
+     - Offset sigma was 3.69 mV on the drawn op-amp against the 3.5 mV budget.
+     - The larger mirrors of the noise re-size lower it.
+     - Stretch row offset_sigma: 2.34 mV.
+   * - F24
+     - minor
+     - The kit's res_high_po model carries no voltage coefficient, so the THD figure leaves out the
+       resistors' own distortion.
+     - The README and the datasheet say so beside the THD figure.
+     - Stretch row thd: -91.3 dB at tt, transistors only.
+   * - F25
+     - serious
+     - The documents left out what an integrator needs and carried stale figures.
+     - The README opens with the design, its block diagram and its results, the stale figures are
+       renewed from the runs that name them, and the DRC statements say that antenna and density rules
+       are not run. The outline, pins and LEF follow with the drawn macro.
+     - Read with this table. The integration items stand in `signoff/pending` (macro_layout).
+   * - F26
+     - serious
+     - A detector tripping against a VDD-set reference trips at 74 % of the bias at ff_cold but 29 to
+       31 % at ss, and an AND with the timer adds no settling time after a late trip.
+     - The detector compares a PBIAS unit with three NBIAS units, so its trip is a device ratio, and
+       it holds the delay capacitor empty, so the whole delay follows the trip. A floor of a quarter
+       of the timer's current, cut once the detector trips, moves the trip by 1 to 6 % and keeps the
+       charge of a floating IBIAS pin from tripping it.
+     - The late-bias rows of F19.
+   * - F27
+     - serious
+     - The 15 nV/rtHz budget lay below the thermal noise of the planned devices, and the NMOS
+       cascodes added 8.5 nV each because the mirror under them left saturation.
+     - B = 1 with 100 uA a side (gm1 = 1.5 mS), PMOS mirrors at gm/Id 10 and L 0.35 um, the NMOS
+       mirror at gm/Id 6 and L 4 um, where this kit's flicker noise falls with L
+       (doc/notes/noise_mirrors.rst).
+     - Own row noise_100k (noise bench, tt): 17.9 nV/rtHz, estimated from .noise. The noise bench on
+       `signoff/schematic.toml` lists the five largest contributors.
+   * - F28
+     - serious
+     - A second stage at 0.8 mA left 42.8 degrees with 4 pF at the cold low-supply crossing.
+     - The second stage keeps 1.5 mA, the load range is 1 to 3 pF, and the active current is held to
+       2.0 mA.
+     - Own rows phase_margin_3p (F20) and active_budget (active bench, tt): 1.94 mA.
+   * - F29
+     - serious
+     - The noise-sized NMOS mirror fell into triode under the old VCN, -120 mV at ss_cold.
+     - The VCN diode runs at gm/Id 3.05 (0.42/0.80 um), which lifts VCN by about 0.2 V. A resistor under
+       the diode was tried and dropped, because its lift moved with the passive corner.
+     - Own row sat_margin (`signoff/schematic.toml`, eleven corners): 55.1 mV at worst, XMP3 at ss_hot.
+   * - F30
+     - minor
+     - The rule that the mirror doublet stays above twice the crossover cannot hold with noise-sized
+       mirrors.
+     - Rule dropped. The NMOS mirror's gate load of about 1.5 pF puts its doublet near 60 MHz.
+     - Rows phase_margin, settle_rise and settle_fall, own row gbw.
 
 
 3 Changes made during design
@@ -161,24 +250,30 @@ The first circuit departs from the plan in the points below. Each was run as the
    * - The PMOS legs are cut by gate clamps of PBIAS and VCP to VDD and by the footswitch of the NMOS
        leg that feeds them, not by series headswitches.
      - A headswitch in series with the 1.3 mA load would take headroom from the output swing.
-     - Row pd_current: 0.76 uA at ff_hot.
+     - Row pd_current: PD_FF_HOT uA at ff_hot.
    * - The release delay is timed by a pfet_01v8 of 0.42/4.0 held on by PDI into 0.45 pF, instead of
        a copy of the bias.
      - A copy of PBIAS ran several times too fast while the bias lines recovered, first from the bare
        pin (doc/notes/release_delay.rst), then with 5 pF on the line (doc/notes/release_timer.rst).
      - Own rows c1_release, wakeup_line, follower_line and range_line. RELB falls 152 ns after
        release at tt.
-   * - Rz is about 610 Ohm instead of 300 Ohm, and the output stage runs at 1.5 mA.
-     - 300 Ohm left 56.5 degrees at tt (doc/notes/phase_margin_rz.rst), and the cold low-supply
-       crossing needed more (doc/notes/phase_margin_crossing.rst).
+   * - Rz is about 900 Ohm instead of 300 Ohm, and the output stage runs at 1.5 mA.
+     - 300 Ohm left 56.5 degrees at tt (doc/notes/phase_margin_rz.rst), the cold low-supply
+       crossing needed more (doc/notes/phase_margin_crossing.rst), and the noise-sized mirrors and the
+       3 pF load more again (doc/notes/noise_mirrors.rst).
      - Row phase_margin at five corners, own row phase_margin_ss_cold_low.
-   * - PBIAS is decoupled to VDD by 2 pF.
+   * - PBIAS is decoupled to VDD by 4 pF, and VCN is clamped to VDD in power-down.
      - The PBIAS undershoot kicked VOUT to 1.63 V for 2 ns at release (doc/notes/wakeup_kick.rst),
-       and out of its range with 5 pF on the bias line.
-     - Own rows release_kick (175 mV above VREF at ff_cold, 101 mV at tt) and range_line.
+       and out of its range with 5 pF on the bias line. The 200 uA tail slowed the bias line and a
+       VCN starting from VSS left the NMOS cascodes off at release (doc/notes/release_kick_vcn.rst).
+     - Own rows release_kick (KICK_WORST mV above VREF at worst, KICK_TT mV at tt) and range_line.
    * - The C1 switch is 64 um wide instead of 40 um.
      - 40 um left 10.8 mV on C1 at the cold low-supply crossing (doc/notes/c1_switch_crossing.rst).
      - Own row c1_release at five corners and the crossings.
+   * - The VCN diode's gm/Id of 3.05 lies at the end of the tables, and the tables now reach L = 4 um.
+     - The NMOS mirror needs L = 4 um for its flicker noise and VCN about 0.2 V above its old level
+       (F27, F29).
+     - tests/test_sizing.py holds every width to the tables. Own rows noise_100k and sat_margin.
    * - The tail and the NBIAS mirrors run at gm/Id 17 instead of 14.
      - The tail had 38 mV of saturation margin at ss_cold (doc/notes/tail_headroom.rst).
      - Own row sat_margin at five corners.

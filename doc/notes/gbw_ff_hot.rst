@@ -38,3 +38,9 @@ which the tail does not have at 1.62 V. With the output stage at 1.5 mA and Rz n
 the extracted op-amp is 169 MHz at ff_hot, 209 MHz at ss_hot and 221 to 288 MHz at the other
 corners (`signoff run signoff/lepif.toml`). The row that the floor protects, f3db, is
 met at every corner and crossing (0.946 at worst, ss_hot), so the own row gbw stays listed as out of reach.
+
+The noise re-size kept B gm1 at 1.5 mS with B = 1 and Cc at 0.9 pF, but Rz went to about 900 Ohm
+and the extraction puts about 40 fF between OUT and the node between Rz and Cc. The GBW of the
+extracted op-amp is now 166 MHz at ff_hot, 205 MHz at ss_hot, 217 MHz at ss_cold, 219 MHz at tt and
+285 MHz at ff_cold (`signoff run signoff/lepif.toml`), and f3db is 0.946 at worst (ss_hot). A smaller
+Cc was not tried again, because the 3 pF load leaves 58.3 degrees at the cold low-supply crossing.
