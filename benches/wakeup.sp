@@ -8,7 +8,10 @@ LEPIF wakeup: settling after power-down is released, 40 mV held
 * follower's error is read where RELB starts to fall, at 90 % of VDD, ahead of
 * the few mV that the edge itself couples through the C1 switch. The deck
 * places lepif's two blocks itself, as cells/lepif.spice does, so that the
-* probe of RELB reaches the extracted op-amp.
+* probe of RELB reaches the extracted op-amp. Two more runs keep the 5 pF and
+* start the reference IREF 0.4 us and 2 us after PD falls, as a late bias
+* generator does. The range is read from PD release to the end of the run,
+* and the settling from the bias's arrival.
 
 .include fixture.inc
 
@@ -55,4 +58,38 @@ let delay_line_ns = (t_release_line - 0.501e-6) * 1e9
 let range_line_mv = min(vdd_line - 0.3 - peak_line, trough_line - 0.28) * 1e3
 print follower_line_mv delay_line_ns range_line_mv
 wrdata wakeup_line.txt v(vout)
+
+* IBIAS 0.4 us late, 5 pF on the bias line
+alter @iref[pwl] = [ 0 0 0.9u 0 0.901u 10u ]
+tran 1n 5u 0 0.5n
+let arrival_late04_us = 0.9
+meas tran vdd_late04 find v(vdd) at=0.4u
+let relb_late04 = vdd_late04 * 0.9
+meas tran t_start_late04 when v(xopamp.xpdctl.relb)=$&relb_late04 fall=1
+meas tran sum_at_late04 find v(sum) at=t_start_late04
+meas tran vref_at_late04 find v(vref) at=t_start_late04
+meas tran peak_late04 max v(vout) from=0.5u to=5u
+meas tran trough_late04 min v(vout) from=0.5u to=5u
+let follower_late04_mv = abs(sum_at_late04 - vref_at_late04) * 1e3
+let delay_late04_ns = (t_start_late04 * 1e6 - arrival_late04_us) * 1e3
+let range_late04_mv = min(vdd_late04 - 0.3 - peak_late04, trough_late04 - 0.28) * 1e3
+print arrival_late04_us follower_late04_mv delay_late04_ns range_late04_mv
+wrdata wakeup_late04.txt v(vout)
+
+* IBIAS 2 us late, 5 pF on the bias line
+alter @iref[pwl] = [ 0 0 2.5u 0 2.501u 10u ]
+tran 1n 7u 0 0.5n
+let arrival_late2_us = 2.5
+meas tran vdd_late2 find v(vdd) at=0.4u
+let relb_late2 = vdd_late2 * 0.9
+meas tran t_start_late2 when v(xopamp.xpdctl.relb)=$&relb_late2 fall=1
+meas tran sum_at_late2 find v(sum) at=t_start_late2
+meas tran vref_at_late2 find v(vref) at=t_start_late2
+meas tran peak_late2 max v(vout) from=0.5u to=7u
+meas tran trough_late2 min v(vout) from=0.5u to=7u
+let follower_late2_mv = abs(sum_at_late2 - vref_at_late2) * 1e3
+let delay_late2_ns = (t_start_late2 * 1e6 - arrival_late2_us) * 1e3
+let range_late2_mv = min(vdd_late2 - 0.3 - peak_late2, trough_late2 - 0.28) * 1e3
+print arrival_late2_us follower_late2_mv delay_late2_ns range_late2_mv
+wrdata wakeup_late2.txt v(vout)
 .endc

@@ -11,5 +11,5 @@
 XBIAS   VDD VSS IBIAS PBIAS VCN VCP PDI PDB            lepif_bias
 XOTA    VDD VSS INN INP OUT1 IBIAS VCN VCP PDI PDB     lepif_ota
 XSTAGE2 VDD VSS OUT1 OUT PBIAS                         lepif_stage2
-XPDCTL  VDD VSS PD PDI PDB INN OUT                     lepif_pdctl
+XPDCTL  VDD VSS PD PDI PDB INN OUT PBIAS IBIAS         lepif_pdctl
 .ends lepif_opamp

@@ -16,8 +16,9 @@ is ten cap_mim_m3_1 units.
 
 A power-down pin cuts every bias current, parks both stages and shorts C1 with a MOS switch. On
 release the op-amp first settles as a unity-gain follower with C1 still shorted. A delay timed by a
-long PMOS, whose current depends on VDD alone, then opens the switch, so the filter always starts
-from VREF with C1 empty.
+long PMOS, whose current depends on VDD alone, then opens the switch. The delay starts once a
+bias-ready detector sees the bias mirrors carry most of their current, so the filter always starts
+from VREF with C1 empty, also when the bias arrives after PD falls.
 
 The features below are figures of `signoff run` on signoff/lepif.toml and
 signoff/crossings.toml, with the op-amp extracted:
@@ -63,7 +64,7 @@ The blocks are listed in the following table.
    * - lepif_stage2
      - nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc of 0.9 pF with Rz of about 610 Ohm
    * - lepif_pdctl
-     - PD buffer, release timer, RELB driver, nfet_01v8_lvt C1 switch of 64/0.15 um
+     - PD buffer, bias-ready detector, release timer, RELB driver, nfet_01v8_lvt C1 switch of 64/0.15 um
    * - lepif_network
      - R2 and R1 as eleven res_high_po units of 2.85 x 7.52 um, C1 as ten MIM units
 
@@ -215,11 +216,15 @@ IBIAS mirror on its own quiet supply.
 
 PD high cuts the bias currents with footswitches and clamps at the rails, parks OUT1 at VSS so that
 the output stage is off, and closes the C1 switch. VOUT then sits at the VIN level through R2. On
-release the bias comes up and the op-amp pulls VOUT to VREF as a follower. A PMOS of 0.42/4.0 um held
-on by the buffered PD charges 0.45 pF to an inverter threshold, and RELB then opens the C1 switch.
-The release delay is 152 ns at tt and 81 to 277 ns over the five corners (wakeup bench,
-`release_delay_ns`), and the filter then settles as a first-order step. The wake-up row holds with
-the bare IBIAS pin and with 5 pF on the bias line.
+release the bias comes up and the op-amp pulls VOUT to VREF as a follower. A bias-ready detector
+holds the delay capacitor empty until one finger of the PBIAS leg sources more than three units of
+the NBIAS array sink (75 % of the leg's current, 0.73 to 0.78 over the corners on the schematic).
+A PMOS of 0.42/4.0 um held on by the buffered PD then charges 0.45 pF to an inverter threshold, and
+RELB opens the C1 switch. The release delay is 158 ns at tt and 85 to 289 ns over the five corners
+(wakeup bench, `release_delay_ns`), and the filter then settles as a first-order step. The wake-up
+rows hold with the bare IBIAS pin, with 5 pF on the bias line, and with the bias arriving 0.4 us and
+2 us after PD falls with 5 pF on its line, when the settling is timed from the bias's arrival. The
+detector draws no current in power-down, and 0.4 to 1.2 uA once it has tripped.
 
 Two records outside CI, `make pd-glitch` and `make supply-ramp`, run the extracted op-amp at the
 five corners and write their figures, failures included, to doc/pd_records.rst. Two rules follow
@@ -252,7 +257,7 @@ which was not run.
 lepif_opamp is drawn by layout/lepif_opamp.py (klayout.db) into build/gds/lepif_opamp.gds. The
 input pair is a two-row common-centroid array with dummies, and the PMOS 1:2 mirror, the NMOS 1:1
 mirror and the NBIAS array are common-centroid arrays of equal units. Every port is labelled on a
-met4 channel above the blocks. The cell is 12,183 um2. `signoff run signoff/opamp.toml` finds it
+met4 channel above the blocks. The cell is 13,578 um2. `signoff run signoff/opamp.toml` finds it
 clean in the kit's KLayout deck and in Magic's full rules, matches it to the schematic with Magic and
 netgen, and extracts it with capacitance only. lepif_network is not drawn.
 
@@ -302,9 +307,9 @@ and step records agree with the transistor rows of section 5.
 
 LEPIF holds no synthesisable logic. Its power-down control is a transistor-level buffer, a timer and
 a switch driver in lepif_pdctl, which the rows wakeup, pd_current, function, c1_release and the
-wake-up rows with 5 pF on IBIAS judge on the extracted layout. The logic checks of the sign-off (a
-self-checking model bench, an Icarus reset test and the stock OpenROAD flow with its slack) have
-nothing to run on, and no OpenROAD flow is part of the project.
+wake-up rows with 5 pF on IBIAS and with a late bias judge on the extracted layout. The logic
+checks of the sign-off (a self-checking model bench, an Icarus reset test and the stock OpenROAD flow
+with its slack) have nothing to run on, and no OpenROAD flow is part of the project.
 
 13 Sign-off status
 ==================

@@ -1445,11 +1445,82 @@ PDCTL_OUTPUTS = ("PDB", "PDI")
 PDCTL_COLUMNS = (("XIN1", "XIP1"), ("XIN2", "XIP2"), ("XRD", "XMD"),
                  ("XIN3", "XIP3"), ("XIN4", "XIP4"), ("XIN5", "XIP5"))
 
+# bias-ready detector, right of the C1 switch
+DETECTOR_GAP = 1.2        # C1 switch to the detector
+DETECTOR_ROW_GAP = 0.6    # between the level bands of two rows
+DETECTOR_LEVEL = 0.46     # pitch of the met2 levels (0.32 bar, 0.14 space)
+DETECTOR_REACH = 0.4      # row edge to the centre of its first level
+DETECTOR_BUS = 0.5        # met3 buses of the inner nets
+DETECTOR_BUS_GAP = 0.5
+DETECTOR_PORTS = ("VDD", "PDI", "PDB", "PBIAS", "IBIAS")
+# Each row: devices, pattern, S/D nets on met2 levels below it, S/D nets on
+# straps inside its diffusion, and gate nets on levels above it.
+DETECTOR_NROWS = (
+    (("XDN",), None, (), ("nd", "sd"), ("IBIAS",)),
+    (("XFN", "XFM"), "BA", ("nd", "sd"), (), ("fb",)),
+    (("XRH",), None, ("VSS",), (), ("hold",)),
+    (("XIN6", "XDS", "XDR", "XDA"), "ABBBBCD", ("nd", "rdy", "sd", "VSS", "hold"), (),
+     ("hold", "PDI", "PDB", "rdy")),
+)
+DETECTOR_PROWS = (
+    (("XIP6",), None, ("hold", "VDD"), (), ("rdy",)),
+    (("XDP",), None, (), ("rdy", "VDD"), ("PBIAS",)),
+    (("XFP",), None, ("VDD", "fb"), (), ("PDI",)),
+)
+DETECTOR_BUSES = ("VSS", "nd", "sd", "fb", "hold", "rdy", "IBIAS", "PDB", "PDI", "PBIAS", "VDD")
+
+
+def _detector_rows(cell, dev, x, y, specs, levels):
+    """Rows of the detector stacked up from y, left edge x. Their S/D and gate
+    nets land on met2 bars, gathered in levels by net. Returns the rows and
+    the top of the last level band."""
+    Box = db.DBox
+    rows = {}
+    for names, pattern, below, inside, above in specs:
+        devices = [dev[name] for name in names]
+        diff_y = snap(y + 0.16 + DETECTOR_REACH + max(0, len(below) - 1) * DETECTOR_LEVEL)
+        row = mos(cell, x, diff_y, devices, pattern, gates={name: "top" for name in names})
+        rows[names[0]] = row
+
+        # S/D nets below: each stripe drops on met1 to its net's level
+        for k, net in enumerate(below):
+            at = snap(row.diff.bottom - DETECTOR_REACH - k * DETECTOR_LEVEL)
+            drops = [rect(cell, "met1", Box(stripe.left, at - 0.16, stripe.right, stripe.bottom))
+                     for stripe in row.stripes(net)]
+            levels.setdefault(net, []).append(strap(cell, drops, at))
+
+        # S/D nets on straps over the diffusion
+        for track, net in zip(row.tracks()[1::2], inside):
+            levels.setdefault(net, []).append(strap(cell, row.stripes(net), track))
+
+        # a diode's drain up to its gate bar, which is widened over the stripe
+        for device in devices:
+            if device.d == device.g:
+                bar = row.gate(device.g)[0]
+                for stripe in row.stripes(device.d):
+                    rect(cell, "met1", Box(stripe.left, stripe.top, stripe.right, bar.bottom + 0.1))
+                    rect(cell, "met1", Box(min(bar.left, stripe.left), bar.bottom,
+                                           max(bar.right, stripe.right), bar.top))
+
+        # gate nets above: each bar rises on met1 to its net's level
+        top = row.box.top
+        for k, net in enumerate(above):
+            at = snap(row.box.top + DETECTOR_REACH + k * DETECTOR_LEVEL)
+            rises = []
+            for bar in row.gate(net):
+                middle = bar.center().x
+                rises.append(rect(cell, "met1", Box(snap(middle - 0.13), bar.top - 0.1,
+                                                     snap(middle + 0.13), at + 0.16)))
+            levels.setdefault(net, []).append(strap(cell, rises, at))
+            top = at + 0.16
+        y = top + DETECTOR_ROW_GAP
+    return rows, y - DETECTOR_ROW_GAP
+
 
 def draw_pdctl(layout):
     """The power-down control "lepif_pdctl": PD buffer, release timer and delay
-    capacitor, RELB chain and the C1 switch XSW. Returns (cell, ports), ports
-    being met3 pads on the top edge by net."""
+    capacitor, RELB chain, the C1 switch XSW and the bias-ready detector.
+    Returns (cell, ports), ports being met3 pads on the top edge by net."""
     cell = layout.create_cell("lepif_pdctl")
     dev = read_spice("lepif_pdctl")
     Box = db.DBox
@@ -1506,17 +1577,36 @@ def draw_pdctl(layout):
     sw_source = strap(cell, switch.stripes(xsw.s), switch.diff.top - 0.7, width=1.0)
     sw_drain = strap(cell, switch.stripes(xsw.d), switch.diff.top - 2.2, width=1.0)
 
+    # bias-ready detector
+    # The nfet rows stand on the ring's floor and the pfet rows in their own n
+    # ring above them. Every row reaches the met3 buses over it on met2 levels.
+    levels = {}
+    left = snap(switch.box.right + DETECTOR_GAP)
+    nrows, floor = _detector_rows(cell, dev, left + 0.2, PDCTL_RING + 0.29 + 0.8,
+                                  DETECTOR_NROWS, levels)
+    prows, ceiling = _detector_rows(cell, dev, left + 0.2, floor + 2.0, DETECTOR_PROWS, levels)
+    # The buses start clear of XRH's met3 pad on its way to met4.
+    buses = {}
+    x = left + 1.8
+    for net in DETECTOR_BUSES:
+        wide = PDCTL_SIGNAL if net in DETECTOR_PORTS else DETECTOR_BUS
+        buses[net] = snap(x)
+        x += wide + DETECTOR_BUS_GAP
+    extent = max(x, *(row.box.right for row in prows.values()))
+    well = guard_ring(cell, Box(left, floor + 1.8, extent, ceiling + 0.2), "n", gap=0.3)
+    detector_right = max(well.box.right, *(row.box.right for row in nrows.values()))
+
     # p ring
-    width = snap(max(switch.box.right, cap.box.right) + 0.6 + PDCTL_RING)
-    height = snap(max(nring.box.top, switch.box.top) + 0.6 + PDCTL_RING)
+    width = snap(max(switch.box.right, cap.box.right, detector_right) + 0.6 + PDCTL_RING)
+    height = snap(max(nring.box.top, switch.box.top, well.box.top) + 0.6 + PDCTL_RING)
     pring = guard_ring(cell, Box(PDCTL_RING, PDCTL_RING, width - PDCTL_RING,
                                  height - PDCTL_RING), "p")
     top = pring.box.top
 
     # VSS rail, tied to the ring sides and the bottom plate
     inner = pring.inner
-    rail = tap(cell, Box(inner.left + 0.7, rail_y, inner.right - 0.7, rail_y + 0.29), "p")
-    wire(cell, "met1", Box(pring.sides[2].left, rail.bottom, pring.sides[3].right, rail.top))
+    rail = tap(cell, Box(inner.left + 0.7, rail_y, left - 0.6, rail_y + 0.29), "p")
+    wire(cell, "met1", Box(pring.sides[2].left, rail.bottom, rail.right, rail.top))
     plate = via_stack(cell, "met1", "met4", Box(cap.b.left, rail.bottom, cap.b.right, rail.top),
                       grow=False)
     wire(cell, "met4", Box(cap.b.left, cap.b.top - 1.0, cap.b.right, plate.top))
@@ -1593,6 +1683,37 @@ def draw_pdctl(layout):
                                             target.right, min(target.top, y + 0.15)))
         wire(cell, "met2", [(x, y), (target.center().x, y)], 0.3)
         trunk_tap(cell, "met2", source, Box(x - 0.25, y - 0.15, x + 0.25, y + 0.15))
+
+    # detector buses
+    for net, x in buses.items():
+        wide = PDCTL_SIGNAL if net in DETECTOR_PORTS else DETECTOR_BUS
+        bars = levels[net]
+        low = min(bar.bottom for bar in bars) - 0.1
+        high = max(bar.top for bar in bars) + 0.1
+        if net == "VSS":
+            low = pring.sides[0].bottom
+        if net in DETECTOR_PORTS:
+            high = top
+        bus = rect(cell, "met3", Box(x, low, x + wide, high))
+        for bar in bars:
+            reach = wire(cell, "met2", Box(min(bar.left, bus.left), bar.bottom,
+                                           max(bar.right, bus.right), bar.top))[0]
+            trunk_tap(cell, "met2", bus, reach)
+        if net == "VSS":
+            trunk_tap(cell, "met1", bus, pring.sides[0])
+        if net == "VDD":
+            trunk_tap(cell, "met1", bus, well.sides[1])
+        if net in DETECTOR_PORTS:
+            ports.setdefault(net, []).append(bus)
+
+    # XRH's drain to the delay capacitor, on met4 over the switch
+    hold_row = nrows["XRH"]
+    stripe = hold_row.stripes(dly)[0]
+    middle = stripe.center().y
+    pad = via_stack(cell, "met1", "met4", Box(stripe.left, middle - 0.2, stripe.right, middle + 0.2))
+    target = drains[dly][0]
+    wire(cell, "met4", [(pad.center().x, pad.center().y), (pad.center().x, target.center().y),
+                        (target.center().x, target.center().y)], 0.4)
 
     ports = {net: [Box(bar.left, top - PDCTL_PAD, bar.right, top) for bar in bars]
              for net, bars in ports.items()}

@@ -117,13 +117,26 @@ def step(folder):
         emit(f"step_ratio_{edge}", ratio)
 
 
+RELEASE    = 0.5e-6
+LATE_RUNS  = ("late04", "late2")
+
+
 def wakeup(folder):
     data = table(folder, "wakeup.txt")
-    settle = measure.wakeup_settling(column(data, "time"), column(data, "v(vout)"), 0.5e-6, VREF)
+    settle = measure.wakeup_settling(column(data, "time"), column(data, "v(vout)"), RELEASE, VREF)
     emit("settle_us", settle * 1e6)
     line = table(folder, "wakeup_line.txt")
-    settle = measure.wakeup_settling(column(line, "time"), column(line, "v(vout)"), 0.5e-6, VREF)
+    settle = measure.wakeup_settling(column(line, "time"), column(line, "v(vout)"), RELEASE, VREF)
     emit("settle_line_us", settle * 1e6)
+
+    # late bias, timed from its arrival
+    for run in LATE_RUNS:
+        arrival = logged(folder, f"arrival_{run}_us") * 1e-6
+        if arrival <= RELEASE:
+            raise PostError(f"the bias of run {run} arrives at {arrival * 1e6:g} us, not after PD release")
+        late = table(folder, f"wakeup_{run}.txt")
+        settle = measure.wakeup_settling(column(late, "time"), column(late, "v(vout)"), arrival, VREF)
+        emit(f"settle_{run}_us", settle * 1e6)
 
 
 LOOP_LEVELS = ("low", "mid", "high")

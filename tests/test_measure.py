@@ -277,6 +277,14 @@ def test_wakeup_settling_with_offset(final):
     assert shifted == pytest.approx(LN100 * TAU, rel=0.015)
 
 
+@pytest.mark.parametrize("t_release", [1e-6, 2.5e-6])
+def test_wakeup_settling_ignores_what_precedes_release(t_release):
+    # a late bias: VOUT wanders far from both levels before the timing starts
+    t, y = wakeup(VREF - 0.381, t_release=t_release, stop=t_release + 4.5e-6)
+    wander = np.where(t < t_release, VREF - 0.5 * np.sin(np.pi * t / t_release), y)
+    assert wakeup_settling(t, wander, t_release, VREF) == pytest.approx(LN100 * TAU, rel=1e-4)
+
+
 def test_wakeup_settling_rejects_unsettled_and_short_records():
     t, y = wakeup(VREF + 0.381)
     ringing = y + 0.01 * np.sin(2 * np.pi * 5e6 * t)

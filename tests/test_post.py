@@ -107,11 +107,29 @@ def step_folder(folder, rise_tau=TAU, fall_tau=TAU, gain=1.0, rise_clip=None, fa
     return folder
 
 
-def wakeup_folder(folder, final=0.419, tau=0.2e-6, tau_line=0.25e-6):
+LATE_ARRIVAL = {"late04": 0.9e-6, "late2": 2.5e-6}
+LATE_STOP    = {"late04": 5e-6, "late2": 7e-6}
+
+
+def wakeup_folder(folder, final=0.419, tau=0.2e-6, tau_line=0.25e-6, tau_late=None, arrival=None, stop=None,
+                  unlogged=()):
     t = np.linspace(0.0, 5e-6, 5001)
     for name, constant in (("wakeup.txt", tau), ("wakeup_line.txt", tau_line)):
         vout = np.where(t < 0.5e-6, VREF, final - (final - VREF) * np.exp(-(t - 0.5e-6) / constant))
         write_wrdata(folder / name, {"time": t, "v(vout)": vout})
+
+    # late bias: a dead op-amp lets VOUT sag below VREF until the bias arrives
+    arrival = {**LATE_ARRIVAL, **(arrival or {})}
+    stop = {**LATE_STOP, **(stop or {})}
+    tau_late = {"late04": 0.15e-6, "late2": 0.3e-6, **(tau_late or {})}
+    for run, t_arrival in arrival.items():
+        t = np.linspace(0.0, stop[run], round(stop[run] / 1e-9) + 1)
+        sag = np.where(t < 0.5e-6, VREF, VREF - 0.1 * (1 - np.exp(-(t - 0.5e-6) / 0.2e-6)))
+        settle = final - (final - VREF) * np.exp(-(t - t_arrival) / tau_late[run])
+        write_wrdata(folder / f"wakeup_{run}.txt", {"time": t, "v(vout)": np.where(t < t_arrival, sag, settle)})
+    printed = "".join(f"arrival_{run}_us = {value * 1e6:.6e}\n" for run, value in arrival.items()
+                      if run not in unlogged)
+    (folder / "run.log").write_text("\nCircuit: LEPIF wakeup\n" + printed)
     return folder
 
 
@@ -222,7 +240,7 @@ DATA_FILES = {
     "dcgain":   ["dcgain.txt"],
     "ac":       ["ac.txt"],
     "step":     ["step.txt"],
-    "wakeup":   ["wakeup.txt", "wakeup_line.txt"],
+    "wakeup":   ["wakeup.txt", "wakeup_line.txt", "wakeup_late04.txt", "wakeup_late2.txt"],
     "loop":     [f"loop_{run}_{level}.txt" for run in ("voltage", "current") for level in LOOP_LEVELS],
     "thd":      ["thd.txt"],
 }
@@ -338,9 +356,33 @@ def test_step_rejects_a_record_that_stops_early(tmp_path, capsys):
 @pytest.mark.parametrize("final, tau, tau_line", [(0.419, 0.2e-6, 0.3e-6), (1.181, 0.12e-6, 0.08e-6)])
 def test_wakeup_settling(tmp_path, capsys, final, tau, tau_line):
     figures, _ = figures_of(capsys, "wakeup", wakeup_folder(tmp_path, final=final, tau=tau, tau_line=tau_line))
-    assert list(figures) == ["settle_us", "settle_line_us"]
+    assert list(figures) == ["settle_us", "settle_line_us", "settle_late04_us", "settle_late2_us"]
     assert figures["settle_us"] == pytest.approx(tau * LN100 * 1e6, abs=2e-4)
     assert figures["settle_line_us"] == pytest.approx(tau_line * LN100 * 1e6, abs=2e-4)
+
+
+@pytest.mark.parametrize("final, late04, late2", [(0.419, 0.1e-6, 0.35e-6), (1.181, 0.35e-6, 0.1e-6)])
+def test_wakeup_late_bias_timed_from_arrival(tmp_path, capsys, final, late04, late2):
+    folder = wakeup_folder(tmp_path, final=final, tau_late={"late04": late04, "late2": late2})
+    figures, _ = figures_of(capsys, "wakeup", folder)
+    assert figures["settle_late04_us"] == pytest.approx(late04 * LN100 * 1e6, abs=2e-3)
+    assert figures["settle_late2_us"] == pytest.approx(late2 * LN100 * 1e6, abs=2e-3)
+
+
+@pytest.mark.parametrize("run", ["late04", "late2"])
+def test_wakeup_late_bias_needs_its_arrival(tmp_path, capsys, run):
+    assert_fails(capsys, "wakeup", wakeup_folder(tmp_path, unlogged=(run,)))
+
+
+@pytest.mark.parametrize("run", ["late04", "late2"])
+def test_wakeup_late_bias_before_release(tmp_path, capsys, run):
+    assert_fails(capsys, "wakeup", wakeup_folder(tmp_path, arrival={run: 0.3e-6}))
+
+
+@pytest.mark.parametrize("run", ["late04", "late2"])
+def test_wakeup_late_bias_record_too_short(tmp_path, capsys, run):
+    # the final value needs a 4 us hold after the arrival
+    assert_fails(capsys, "wakeup", wakeup_folder(tmp_path, stop={run: LATE_ARRIVAL[run] + 3.5e-6}))
 
 
 # ----------------------------------------------------------------------------

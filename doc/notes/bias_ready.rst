@@ -1,0 +1,98 @@
+Bias-ready release
+=================
+
+Design
+------
+The release delay of lepif_pdctl only starts once a bias-ready detector trips. Until then XRH holds
+the delay capacitor empty, so the whole delay of 85 to 290 ns, timed by the long PMOS XMD, follows
+the bias's arrival. The detector compares two currents at node rdy. XDP, one finger of the PBIAS
+leg's pfet (3.09/0.28), sources the current that the PBIAS leg carries per finger. XDN, three units of
+the NBIAS array (3 x 5.24/1.0), sinks 15 uA for the 20 uA that NBIAS asks of that finger. rdy
+therefore rises once the PBIAS leg, the slowest leg behind its 2 pF, carries 75 % of what the IBIAS
+diode asks of it. Both copies are drawn as the units they copy, so the ratio holds over corners.
+
+A floor is added to the sink. XFP, a pfet of 0.42/16 gated by PDI (the release timer four times
+longer), feeds the diode XFN, and XFM adds the same current to the sink (0.38 to 1.24 uA). Once rdy
+passes the inverter XIN6/XIP6, hold falls, XDA opens the sink and rdy stays high until PD. The
+detector then draws only the floor. In power-down PBIAS is clamped to VDD, XDS cuts the NBIAS copy
+and the floor, and XDR empties rdy.
+
+Trip over the corners
+---------------------
+The table below gives the static trip on the schematic: the sink (XDN and XFM) over the source
+(XDP) with the bias settled and rdy held at VDD / 2, from a scratch copy of the wakeup deck. The
+last column is the PBIAS leg's current, over its final value, where hold falls with the bias 0.4 us
+late and 5 pF on the line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - XDP (uA)
+     - Sink over source
+     - Floor (% of XDP)
+     - PBIAS leg at the trip
+   * - tt
+     - 21.3
+     - 0.758
+     - 3.3
+     - 0.71
+   * - ss_cold
+     - 20.6
+     - 0.752
+     - 1.9
+     - 0.77
+   * - ss_hot
+     - 20.4
+     - 0.780
+     - 1.9
+     - 0.66
+   * - ff_cold
+     - 23.0
+     - 0.730
+     - 5.4
+     - 0.51
+   * - ff_hot
+     - 21.9
+     - 0.764
+     - 4.9
+     - 0.68
+
+With a late bias the line is still charging when the detector trips, and the IBIAS diode carries 66
+to 94 % of its final current, so the PBIAS leg is compared with a ratio of a bias still rising. The
+op-amp then has the whole VDD-timed delay while the bias settles. On the extracted op-amp RELB starts
+to fall 422 to 683 ns after the bias arrives, the summing node is within 2.5 mV of VREF there, and
+VOUT settles within 1.62 us of the arrival (ss_cold).
+
+Attempts that failed
+--------------------
+The first detector compared a pfet of 2 x 0.42/0.28 on PBIAS with a 4.0/1.0 nfet on IBIAS, so that
+both stayed small enough to run continuously. The narrow copies do not track the 3.09 um fingers of
+the PBIAS leg: with rdy at VDD / 2 the pfet carried 6.6 to 8.7 uA instead of 5.4 uA, and the trip
+spread from 0.44 at ff_cold to 0.54 at ss_hot. The copies were therefore made equal to the units they
+copy, which needs 20 uA and 15 uA, and XDA cuts them once the detector has tripped.
+
+The same detector with no floor tripped without a bias. In power-down with no reference the IBIAS
+pin floats to 0.46 to 0.62 V at the cold and typical corners, and at release the 5 pF on the line
+discharge through the IBIAS diode, which conducts 1.55 uA at first at ff_cold and still 93 nA 2 us
+later. The PBIAS leg follows this charge to 2 % of its current, the ratio alone is met, and RELB fell
+0.73 us after PD release, 1.27 us before the bias arrived (follower error 11.7 mV on the schematic).
+A leakage-level pull cannot stop this, because the cold corners have no leakage to speak of. The floor
+beats the pin's charge by a factor of 4.3 at ff_cold, where both are largest, and moves the trip by
+1.9 to 5.4 %.
+
+The floor was first cut once ready by a pfet in series with a copy of the release timer, so that the
+detector drew nothing after its trip. The floor's nodes then floated in the operating point, and the
+pole-zero analysis of the gbw bench on the extracted op-amp found 1512 poles, some of them at a
+fraction of 1 rad/s in the right half plane, and took 8 minutes at ss_hot and over 25 minutes at
+ff_hot instead of seconds. The floor now runs continuously from a pfet four times longer.
+
+Planted fault
+-------------
+The planted fault release_timer_length drew the timer PMOS at L = 0.40 um. With the detector it
+is no longer caught: with 5 pF on the line the detector trips 10 to 15 ns after release, while the
+line still overdrives the mirrors, and a tenth of the delay then suffices for the overdriven
+follower. The extracted op-amp gave follower_line 7.0 mV at ff_hot, 6.0 mV at ss_cold and 2.2 to 5.4
+mV elsewhere, so the detector makes the design tolerate a tenfold slip of the timer. The fault now
+draws the timer at L = 0.15 um, the length of the switches around it, and RELB then falls 18 to
+42 ns after release with the follower 97.8 mV from VREF at ff_hot and 11.8 mV at ss_hot.

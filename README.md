@@ -8,8 +8,9 @@ node at the 0.8 V reference. The supply range is 1.62 to 1.98 V and the temperat
 
 A power-down pin cuts every bias current, parks both stages and shorts C1. On release the op-amp first
 settles as a unity-gain follower with C1 still shorted. A delay, timed by a long PMOS whose current
-depends on VDD alone, then opens the C1 switch, so the filter always starts from VREF with C1 empty,
-however long the bias lines take to recover.
+depends on VDD alone, then opens the C1 switch. The delay starts only when a bias-ready detector sees
+the PBIAS leg carry 75 % of the current that the IBIAS diode asks of it, so the filter always starts
+from VREF with C1 empty, however late the bias arrives and however long the bias lines take to recover.
 
 The datasheet, `doc/datasheet.rst`, gives the block diagram, pins, operating conditions, electrical
 characteristics, power-down rules and the model's use.
@@ -24,7 +25,7 @@ following table.
 | lepif_bias      | IBIAS diode, PBIAS leg with 2 pF to VDD, VCP leg fed from NBIAS, VCN leg fed from PBIAS, footswitches, clamps |
 | lepif_ota       | nfet_01v8_lvt pair, cascoded PMOS mirrors with B = 2, cascoded NMOS 1:1 mirror, OUT1 park   |
 | lepif_stage2    | nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz 610 Ohm (res_high_po) |
-| lepif_pdctl     | PD buffer, release timer (pfet_01v8 0.42/4.0 into 0.45 pF), RELB driver, nfet_01v8_lvt C1 switch 64/0.15 |
+| lepif_pdctl     | PD buffer, bias-ready detector, release timer (pfet_01v8 0.42/4.0 into 0.45 pF), RELB driver, nfet_01v8_lvt C1 switch 64/0.15 |
 | lepif_opamp     | The four blocks above, the drawn unit                                                     |
 | lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as ten cap_mim_m3_1 units |
 | lepif           | lepif_opamp and lepif_network, the macro                                                   |
@@ -36,9 +37,10 @@ following table.
 four blocks, so that a re-size is a re-run. The input pair is a two-row common-centroid array with
 dummies in its own guard ring. The PMOS 1:2 mirror, the NMOS 1:1 mirror and the NBIAS array (the
 reference diode, the bias legs and the tail, 34 units of 5.24/1.0) are common-centroid arrays of equal
-units with dummies, and the output stage's load is 75 units of the PBIAS leg's 20 uA unit. The blocks
-sit side by side under a channel of met4 tracks, one a net, where every port is labelled. The cell is
-12,183 um2. `signoff run signoff/opamp.toml` finds it clean in the kit's KLayout deck and in Magic's
+units with dummies, and the output stage's load is 75 units of the PBIAS leg's 20 uA unit. The
+bias-ready detector sits right of the C1 switch, its copies drawn as one PBIAS finger and three NBIAS
+units, each row reaching met3 buses on met2. The blocks sit side by side under a channel of met4 tracks, one a net, where every port is labelled. The cell is
+13,578 um2. `signoff run signoff/opamp.toml` finds it clean in the kit's KLayout deck and in Magic's
 full rules, matches it to the schematic with Magic and netgen, and extracts it with capacitance only.
 
 ![Layout of lepif_opamp](doc/layout.png)
