@@ -8,8 +8,9 @@ node at the 0.8 V reference. The supply range is 1.62 to 1.98 V and the temperat
 
 A power-down pin cuts every bias current, parks both stages and shorts C1. On release the op-amp first
 settles as a unity-gain follower with C1 still shorted. A delay, timed by a long PMOS whose current
-depends on VDD alone, then opens the C1 switch, so the filter always starts from VREF with C1 empty,
-however long the bias lines take to recover.
+depends on VDD alone, then opens the C1 switch. The delay starts only when a bias-ready detector sees
+the PBIAS leg carry 75 % of the current that the IBIAS diode asks of it, so the filter always starts
+from VREF with C1 empty, however late the bias arrives and however long the bias lines take to recover.
 
 The datasheet, `doc/datasheet.rst`, gives the block diagram, pins, operating conditions, electrical
 characteristics, power-down rules and the model's use.
@@ -24,7 +25,7 @@ following table.
 | lepif_bias      | IBIAS diode, PBIAS leg with 2 pF to VDD, VCP leg fed from NBIAS, VCN leg fed from PBIAS, footswitches, clamps |
 | lepif_ota       | nfet_01v8_lvt pair, cascoded PMOS mirrors with B = 2, cascoded NMOS 1:1 mirror, OUT1 park   |
 | lepif_stage2    | nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz 610 Ohm (res_high_po) |
-| lepif_pdctl     | PD buffer, release timer (pfet_01v8 0.42/4.0 into 0.45 pF), RELB driver, nfet_01v8_lvt C1 switch 64/0.15 |
+| lepif_pdctl     | PD buffer, bias-ready detector, release timer (pfet_01v8 0.42/4.0 into 0.45 pF), RELB driver, nfet_01v8_lvt C1 switch 64/0.15 |
 | lepif_opamp     | The four blocks above, the drawn unit                                                     |
 | lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as ten cap_mim_m3_1 units |
 | lepif           | lepif_opamp and lepif_network, the macro                                                   |
@@ -42,7 +43,8 @@ ABBAABBA with two dummies a side. Above it the input pair's common-centroid cros
 fingers) sits with dummies in its own guard ring, under the park switch and the NMOS cascodes, and
 beside them the PMOS cascodes and the 1:1 PMOS mirror share one n ring. The mirror row puts XM3 and
 XM4, and likewise XM5 and XM6, at mirrored places, with every device's centroid in the middle of the
-row. No dummy sits on d1, d2, n6 or OUT1. The output stage's load is 75 units of the PBIAS leg's
+row. No dummy sits on d1, d2, n6 or OUT1. The bias-ready detector sits right of the C1 switch in the
+power-down block, its copies drawn as one PBIAS finger and three NBIAS units. The output stage's load is 75 units of the PBIAS leg's
 20 uA unit. The cell is 222.5 x 77.5 um, 17,251 um2. `signoff run signoff/opamp.toml` finds it clean
 in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), matches
 it to the schematic with Magic and netgen, and extracts it with capacitance only.
