@@ -93,6 +93,7 @@ The planted fault release_timer_length drew the timer PMOS at L = 0.40 um. With 
 is no longer caught: with 5 pF on the line the detector trips 10 to 15 ns after release, while the
 line still overdrives the mirrors, and a tenth of the delay then suffices for the overdriven
 follower. The extracted op-amp gave follower_line 7.0 mV at ff_hot, 6.0 mV at ss_cold and 2.2 to 5.4
-mV elsewhere, so the detector makes the design tolerate a tenfold slip of the timer. The fault now
+mV elsewhere, so the detector makes the design tolerate a tenfold slip of the timer. That fault stays
+in the sign-off as a listed miss in signoff/pending. A second fault, release_timer_switch_length,
 draws the timer at L = 0.15 um, the length of the switches around it, and RELB then falls 18 to
 42 ns after release with the follower 97.8 mV from VREF at ff_hot and 11.8 mV at ss_hot.
