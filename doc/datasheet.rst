@@ -25,9 +25,12 @@ signoff/crossings.toml, with the op-amp extracted:
 
 * Gain of 9.52 (19.6 dB) within 1 % of R1/(R2 + 50 Ohm) at every corner
 * -3 dB frequency within 8 % of 1/(2 pi R1 C1) at every corner
-* Phase margin above 61 degrees in the closed filter loop at every corner and crossing
-* Wake-up to 1 % within 1.31 us of power-down release at every corner and crossing
-* 1.84 mA active at tt, and at most 1 uA powered down
+* Phase margin above 58 degrees in the closed filter loop for loads of 1 to 3 pF at every corner
+  and crossing
+* Input noise of 17.9 nV/rtHz at 100 kHz at tt, an estimate from .noise
+* Wake-up to 1 % within WAKE_ALL us of power-down release at every corner and crossing, also with the bias
+  arriving up to 2 us late
+* ACTIVE_TT mA active at tt, and at most 1 uA powered down
 * 1.62 to 1.98 V, -40 to 125 C
 * Verilog-A model of the op-amp, fitted at each corner from the extracted layout
 
@@ -41,7 +44,7 @@ The macro consists of the op-amp, drawn as one cell, and the passive network.
               +------------------------- lepif -----------------------------+
               |                 +---------------- lepif_opamp ---------+    |
      VIN --R2-+--+--------------|-INN   lepif_ota --> lepif_stage2 -----|-+--+-- VOUT
-              |  +--R1--+       |       (B = 2, cascoded) (CS, Cc + Rz) | |  |
+              |  +--R1--+       |       (B = 1, cascoded) (CS, Cc + Rz) | |  |
               |  +--C1--+-------|---------------------------------------|-+  |
      VREF ----|-----------------|-INP                                  |    |
      IBIAS ---|-----------------|-lepif_bias (mirrors, cascode bias)   |    |
@@ -58,11 +61,12 @@ The blocks are listed in the following table.
    * - Cell
      - Contents
    * - lepif_bias
-     - IBIAS diode, PBIAS leg with 2 pF to VDD, VCP and VCN cascode legs, footswitches and clamps
+     - IBIAS diode, PBIAS leg with 4 pF to VDD, VCP and VCN cascode legs, footswitches and clamps
    * - lepif_ota
-     - nfet_01v8_lvt input pair, cascoded PMOS mirrors with B = 2, cascoded NMOS 1:1 mirror
+     - nfet_01v8_lvt input pair at 100 uA a side, cascoded PMOS mirrors with B = 1, cascoded NMOS 1:1
+       mirror of L = 4 um
    * - lepif_stage2
-     - nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc of 0.9 pF with Rz of about 610 Ohm
+     - nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc of 0.9 pF with Rz of about 900 Ohm
    * - lepif_pdctl
      - PD buffer, bias-ready detector, release timer, RELB driver, nfet_01v8_lvt C1 switch of 64/0.15 um
    * - lepif_network
@@ -95,7 +99,7 @@ The pins of the macro are listed in the following table.
    * - VOUT
      - output
      - 0.28 V to VDD - 0.3 V
-     - Filter output, for a 2 pF sampler
+     - Filter output, for a sampler of 1 to 3 pF
    * - VREF
      - input
      - 0.8 V
@@ -149,9 +153,9 @@ load and bias to these conditions at every corner.
      -
      - Ohm
    * - Load capacitance at VOUT
-     -
+     - 1
      - 2
-     -
+     - 3
      - pF
    * - PD rise and fall time
      -
@@ -173,10 +177,18 @@ layout and lepif_network from its schematic, whose bottom-plate load on VOUT is 
 
 .. include:: datasheet_electrical.rst
 
-The gbw row is the plan's budget for the op-amp alone. It is missed at ff_hot and ss_hot after three
-recorded attempts (doc/notes/gbw_ff_hot.rst, gbw_attempt_2.rst and gbw_attempt_3.rst) and stays
-printed as unmet, while the f-3dB row that it protects is met at every corner and crossing. The
-offset and THD rows are stretch rows.
+The command labels these rows "met on the schematic", because lepif_network is still simulated from
+its schematic. Every op-amp figure in the table comes from its extracted layout.
+
+The gbw row is the plan's budget for the op-amp alone. It is missed at ff_hot, ss_hot, ss_cold and
+tt after three recorded attempts (doc/notes/gbw_ff_hot.rst, gbw_attempt_2.rst and gbw_attempt_3.rst)
+and stays printed as unmet, while the f-3dB row that it protects is met at every corner and crossing.
+The offset and THD rows are stretch rows. The THD figure covers the transistors alone, because the
+kit's ngspice model of res_high_po carries no voltage coefficient, so the resistors add no
+distortion in simulation.
+
+The phase margin rows hold the load range. The loop bench reads the least margin of VOUT at 0.4, 0.8
+and 1.2 V with 1 pF, 2 pF and 3 pF on VOUT, and the crossings hold the same rows.
 
 6 Typical characteristics
 =========================
@@ -204,9 +216,12 @@ The curves below come from `make plots`, which runs the benches on the extracted
 
 .. include:: datasheet_noise.rst
 
-The op-amp's flicker noise dominates below a few MHz. The noise bench's device list, run on the
-schematic at tt because extraction renumbers the devices, puts most of it in the NMOS 1:1 mirror of
-the OTA. The resistor noise in the same run agrees with 4kT R1 + G^2 4kT (R2 + 50) + (1 + G)^2 4kT 1k,
+The op-amp's flicker noise still dominates at 100 kHz. The OTA runs its pair at 100 uA a side
+(gm1 = 1.5 mS) with B = 1, so every mirror device is referred to the input through gm/gm1 of 0.4 to
+0.67, and its NMOS mirror runs at L = 4 um, where this kit's flicker noise is a quarter of that at
+L = 1 um. The five largest contributors at 100 kHz, from the noise bench on the schematic at tt
+(`signoff sim signoff/schematic.toml noise --corner tt`, because extraction renumbers the devices), are
+given in the second table. The resistor noise in the same run agrees with 4kT R1 + G^2 4kT (R2 + 50) + (1 + G)^2 4kT 1k,
 with G = R1/(R2 + 50), within 0.2 % at every corner, so the poly resistors are noisy as they should
 be. PSRR is the gain from VS to VOUT over the gain from VDD to VOUT at the same frequency, with the
 IBIAS mirror on its own quiet supply.
@@ -218,7 +233,8 @@ PD high cuts the bias currents with footswitches and clamps at the rails, parks 
 the output stage is off, and closes the C1 switch. VOUT then sits at the VIN level through R2. On
 release the bias comes up and the op-amp pulls VOUT to VREF as a follower. A bias-ready detector
 holds the delay capacitor empty until one finger of the PBIAS leg sources more than three units of
-the NBIAS array sink (75 % of the leg's current, 0.73 to 0.78 over the corners on the schematic).
+the NBIAS array sink (75 % of the leg's current, 0.73 to 0.78 over the corners, measured on the schematic before the
+OTA's noise re-size, doc/notes/bias_ready.rst).
 A PMOS of 0.42/4.0 um held on by the buffered PD then charges 0.45 pF to an inverter threshold, and
 RELB opens the C1 switch. The release delay is 158 ns at tt and 85 to 289 ns over the five corners
 (wakeup bench, `release_delay_ns`), and the filter then settles as a first-order step. The wake-up
@@ -255,11 +271,13 @@ which was not run.
 =========
 
 lepif_opamp is drawn by layout/lepif_opamp.py (klayout.db) into build/gds/lepif_opamp.gds. The
-input pair is a two-row common-centroid array with dummies, and the PMOS 1:2 mirror, the NMOS 1:1
-mirror and the NBIAS array are common-centroid arrays of equal units. Every port is labelled on a
-met4 channel above the blocks. The cell is 13,578 um2. `signoff run signoff/opamp.toml` finds it
-clean in the kit's KLayout deck and in Magic's full rules, matches it to the schematic with Magic and
-netgen, and extracts it with capacitance only. lepif_network is not drawn.
+input pair is a two-row common-centroid cross-quad with dummies in its own guard ring, the NBIAS
+array (54 units) is common-centroid with dummies, the NMOS 1:1 mirror is one row ABBAABBA with two
+dummies a side, and the PMOS mirror row places XM3 and XM4, and XM5 and XM6, at mirrored places. Every
+port is labelled on a met4 channel above the blocks. The cell is AREA_OPAMP. `signoff run
+signoff/opamp.toml` finds it clean in the kit's KLayout deck and in Magic's full rules, matches it to
+the schematic with Magic and netgen, and extracts it with capacitance only. Antenna and density rules
+are not run by the sign-off, so an integrator's flow must check them. lepif_network is not drawn.
 
 .. figure:: layout.png
 

@@ -93,7 +93,11 @@ The planted fault release_timer_length drew the timer PMOS at L = 0.40 um. With 
 is no longer caught: with 5 pF on the line the detector trips 10 to 15 ns after release, while the
 line still overdrives the mirrors, and a tenth of the delay then suffices for the overdriven
 follower. The extracted op-amp gave follower_line 7.0 mV at ff_hot, 6.0 mV at ss_cold and 2.2 to 5.4
-mV elsewhere, so the detector makes the design tolerate a tenfold slip of the timer. That fault stays
-in the sign-off as a listed miss in signoff/pending. A second fault, release_timer_switch_length,
-draws the timer at L = 0.15 um, the length of the switches around it, and RELB then falls 18 to
-42 ns after release with the follower 97.8 mV from VREF at ff_hot and 11.8 mV at ss_hot.
+mV elsewhere, so the detector made the design tolerate a tenfold slip of the timer. A second fault,
+release_timer_switch_length, was added, which draws the timer at L = 0.15 um, the length of the
+switches around it: RELB then falls 18 to 42 ns after release with the follower 97.8 mV from VREF at
+ff_hot and 11.8 mV at ss_hot.
+
+With the noise-sized OTA the bias line carries the 200 uA tail and PBIAS 4 pF, and the first fault
+is caught again: `signoff run signoff/lepif.toml` gives follower_line 36.6 mV at ff_hot with the timer
+at L = 0.40 um, and 138.7 mV at ff_hot with it at L = 0.15 um. Both faults are kept.
