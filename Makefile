@@ -73,9 +73,9 @@ plots:
 # at tt, whose device names the contributor table needs.
 datasheet: layout model
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	$(SIGNOFF) sim $(CONFIG) noise -j 4 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) noise --corner $(RECORD_CORNERS) -j 4 || status=1; \
 	$(SIGNOFF) sim signoff/schematic.toml noise --corner tt || status=1; \
-	$(SIGNOFF) sim $(CONFIG) psrr -j 4 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) psrr --corner $(RECORD_CORNERS) -j 4 || status=1; \
 	$(PYTHON) doc/datasheet.py || status=1; exit $$status
 
 include mk/records.mk mk/model_records.mk

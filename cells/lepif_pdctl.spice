@@ -2,8 +2,8 @@
 * lepif_pdctl.spice  power-down buffer, bias-ready release, C1 switch
 * ============================================================================
 * RELB stays high, and C1 stays shorted, until a long PMOS held on by PDI
-* has charged the delay capacitor to the inverter threshold, about 150 ns at
-* tt and 80 to 280 ns over the corners. Its current depends on VDD alone, so no
+* has charged the delay capacitor to the inverter threshold, about 160 ns at
+* tt and 90 to 300 ns over the corners. Its current depends on VDD alone, so no
 * glitch of the bias lines at release can shorten the delay. The bias-ready
 * detector holds the capacitor empty until the PBIAS leg carries most of its
 * current, so the whole delay follows the bias's arrival.

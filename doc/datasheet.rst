@@ -28,9 +28,9 @@ signoff/crossings.toml, with the op-amp extracted:
 * Phase margin above 58 degrees in the closed filter loop for loads of 1 to 3 pF at every corner
   and crossing
 * Input noise of 17.9 nV/rtHz at 100 kHz at tt, an estimate from .noise
-* Wake-up to 1 % within WAKE_ALL us of power-down release at every corner and crossing, also with the bias
-  arriving up to 2 us late
-* ACTIVE_TT mA active at tt, and at most 1 uA powered down
+* Wake-up to 1 % within 1.32 us of power-down release at every corner and crossing, and within
+  1.84 us of the bias's arrival when IBIAS comes up to 2 us after PD falls
+* 1.94 mA active at tt, and at most 1 uA powered down
 * 1.62 to 1.98 V, -40 to 125 C
 * Verilog-A model of the op-amp, fitted at each corner from the extracted layout
 
@@ -236,7 +236,7 @@ holds the delay capacitor empty until one finger of the PBIAS leg sources more t
 the NBIAS array sink (75 % of the leg's current, 0.73 to 0.78 over the corners, measured on the schematic before the
 OTA's noise re-size, doc/notes/bias_ready.rst).
 A PMOS of 0.42/4.0 um held on by the buffered PD then charges 0.45 pF to an inverter threshold, and
-RELB opens the C1 switch. The release delay is 158 ns at tt and 85 to 289 ns over the five corners
+RELB opens the C1 switch. The release delay is 162 ns at tt and 87 to 297 ns over the five corners
 (wakeup bench, `release_delay_ns`), and the filter then settles as a first-order step. The wake-up
 rows hold with the bare IBIAS pin, with 5 pF on the bias line, and with the bias arriving 0.4 us and
 2 us after PD falls with 5 pF on its line, when the settling is timed from the bias's arrival. The
@@ -263,8 +263,8 @@ switch with 123 to 215 mV on C1.
 A later macro pairs two LEPIF filters as the I and Q channels. Their gain match is set by the
 mismatch of the R1 and R2 units. The own row gain_sigma gives the sigma of the DC gain over 40
 mismatch seeds at tt in the table of section 5, on the extracted op-amp. Two independent parts then
-differ in gain with a sigma of sqrt(2) times that figure, 0.069 V/V or 0.73 % of 9.52 for the
-0.049 of the last run. The corner frequencies of two parts differ with the mismatch of R1 and C1,
+differ in gain with a sigma of sqrt(2) times that figure, 0.076 V/V or 0.80 % of 9.52 for the
+0.054 of the last run. The corner frequencies of two parts differ with the mismatch of R1 and C1,
 which was not run.
 
 10 Layout
@@ -274,7 +274,7 @@ lepif_opamp is drawn by layout/lepif_opamp.py (klayout.db) into build/gds/lepif_
 input pair is a two-row common-centroid cross-quad with dummies in its own guard ring, the NBIAS
 array (54 units) is common-centroid with dummies, the NMOS 1:1 mirror is one row ABBAABBA with two
 dummies a side, and the PMOS mirror row places XM3 and XM4, and XM5 and XM6, at mirrored places. Every
-port is labelled on a met4 channel above the blocks. The cell is AREA_OPAMP. `signoff run
+port is labelled on a met4 channel above the blocks. The cell is 241.5 x 77.5 um, 18,719 um2. `signoff run
 signoff/opamp.toml` finds it clean in the kit's KLayout deck and in Magic's full rules, matches it to
 the schematic with Magic and netgen, and extracts it with capacitance only. Antenna and density rules
 are not run by the sign-off, so an integrator's flow must check them. lepif_network is not drawn.

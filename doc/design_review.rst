@@ -41,14 +41,14 @@ The findings are listed in the following table.
      - Cc and Rz move with the passive corner and 1/gm2 with temperature, so a 4 degree spread
        between tt and the corners was too little.
      - 57 degrees budgeted at every corner, with ff_cold on low passives and ff_hot on high.
-     - Row phase_margin: 63.7 degrees at ff_cold, 64.3 at ss_hot, 68.8 at tt. The crossings with tt
-       and low or high passives give CROSS_TT_LOW and CROSS_TT_HIGH degrees (`signoff run signoff/crossings.toml`).
+     - Row phase_margin: 63.9 degrees at ff_cold, 64.4 at ss_hot, 69.0 at tt. The crossings with tt
+       and low or high passives give 63.6 and 74.6 degrees (`signoff run signoff/crossings.toml`).
    * - F3
      - serious
      - A PMOS mirror at L = 0.18 um gave a mirror pole near 1 GHz and 3.6 to 4.5 mV of offset.
      - Mirrors at L = 0.28 um with W L of about 4.9 um2 per 50 uA unit, Cc of 0.9 pF. The noise
        re-size (F27) made the PMOS mirrors 32/0.35 um at 100 uA and the NMOS mirror 32.6/4.0 um.
-     - Stretch row offset_sigma: 2.34 mV over 40 seeds. Row phase_margin. The gbw bench log lists the
+     - Stretch row offset_sigma: 2.25 mV over 40 seeds. Row phase_margin. The gbw bench log lists the
        op-amp's poles and zeros from pz, in MHz. It runs on the op-amp alone, because pz lists the
        poles of every circuit in a deck, and the loop deck's closed filter would double them.
    * - F4
@@ -74,7 +74,7 @@ The findings are listed in the following table.
      - nfet_01v8_lvt C1 switch, 40/0.15 in the plan and 64/0.15 as built
        (doc/notes/c1_switch_crossing.rst). Every power-down cut is a footswitch on VSS or a gate clamp
        to a rail.
-     - Own row c1_release (wakeup bench): C1REL_SS_COLD mV at ss_cold, C1REL_TT mV at tt, C1REL_CROSS mV at the cold
+     - Own row c1_release (wakeup bench): 5.9 mV at ss_cold, 0.6 mV at tt, 7.9 mV at the cold
        low-supply crossing.
    * - F7
      - serious
@@ -90,7 +90,7 @@ The findings are listed in the following table.
      - minor
      - R1 C1 spans 117 to 214 ns, not 126 to 195 ns.
      - Budgets corrected. ss at 1.62 V, 125 C with high passives added to the crossings.
-     - `signoff run signoff/crossings.toml`: wake-up 1.30 us there, every row met (doc/crossings.rst).
+     - `signoff run signoff/crossings.toml`: wake-up 1.32 us there, every row met (doc/crossings.rst).
    * - F10
      - minor
      - A PD pulse of a few ns empties C1, and with PD low during a supply ramp RELB fires early.
@@ -120,7 +120,7 @@ The findings are listed in the following table.
      - R1 and R2 units of 1.00 um, a width that the kit does not draw, gave a gain sigma of 2.2 % of
        9.52 over 40 seeds at tt, while gain_ratio hid it.
      - Units of 2.85 x 7.52 um, R2 one unit and R1 ten (doc/notes/gain_spread.rst).
-     - Own row gain_sigma (dcgain bench, 40 seeds at tt): 0.049, 0.52 % of 9.52.
+     - Own row gain_sigma (dcgain bench, 40 seeds at tt): 0.054, 0.56 % of 9.52.
    * - F15
      - serious
      - The bottom plates of C1 and Cc and the mirror-node loads were missing, and with them the
@@ -136,8 +136,8 @@ The findings are listed in the following table.
        the follower was 145 mV from VREF at RELB, and VOUT left its range at ss_cold.
      - The delay is timed by a PMOS held on by PDI, whose current depends on VDD alone, and PBIAS is
        decoupled by 2 pF (doc/notes/release_timer.rst).
-     - Own rows wakeup_line (WAKE_LINE us at worst), follower_line (FOLLOW_LINE mV) and range_line (RANGE_LINE mV),
-       wakeup bench with 5 pF on IBIAS, five corners and the crossings.
+     - Own rows wakeup_line (1.33 us at worst, ss_hot_high), follower_line (1.8 mV) and range_line
+       (136 mV), wakeup bench with 5 pF on IBIAS, five corners and the crossings.
    * - F17
      - minor
      - The phase margin moves with the output level, and the loop bench read it at 0.8 V only.
@@ -158,13 +158,13 @@ The findings are listed in the following table.
        current that the IBIAS diode asks of it (doc/notes/bias_ready.rst).
      - Own rows wakeup_late04, follower_late04, range_late04, wakeup_late2, follower_late2 and
        range_late2 (wakeup bench, IBIAS 0.4 us and 2 us late, 5 pF on the line) at every corner and
-       crossing: LATE_SUMMARY.
+       crossing: follower error at most 2.5 mV, VOUT 136 mV or more inside its range, settled 1.07 to 1.84 us after the bias's arrival.
    * - F20
      - serious
      - No load range was stated, and 4 pF left 53.2 degrees at ss, 1.62 V, -40 C, low passives.
      - A stated range of 1 to 3 pF (F28), held.
-     - Own rows phase_margin_1p and phase_margin_3p (loop bench), lepif.toml and crossings.toml: 60.3
-       degrees with 3 pF at ff_cold and 58.3 at the cold low-supply crossing, 65.5 with 1 pF at worst.
+     - Own rows phase_margin_1p and phase_margin_3p (loop bench), lepif.toml and crossings.toml: 60.5
+       degrees with 3 pF at ff_cold and 58.4 at the cold low-supply crossing, 65.8 with 1 pF at worst.
    * - F21
      - minor
      - Every figure of lepif.toml is labelled "met on the schematic", because lepif_network is not
@@ -178,12 +178,12 @@ The findings are listed in the following table.
        XM4 in its centre.
      - The NMOS mirror row is ABBAABBA with two dummies a side, and the PMOS row places XM3 and XM4,
        and XM5 and XM6, at mirrored places with every centroid in the middle of the row.
-     - Stretch row offset_sigma on the redrawn op-amp: 2.34 mV over 40 seeds.
+     - Stretch row offset_sigma on the redrawn op-amp: 2.25 mV over 40 seeds.
    * - F23
      - minor
      - Offset sigma was 3.69 mV on the drawn op-amp against the 3.5 mV budget.
      - The larger mirrors of the noise re-size lower it.
-     - Stretch row offset_sigma: 2.34 mV.
+     - Stretch row offset_sigma: 2.25 mV.
    * - F24
      - minor
      - The kit's res_high_po model carries no voltage coefficient, so the THD figure leaves out the
@@ -220,7 +220,7 @@ The findings are listed in the following table.
      - A second stage at 0.8 mA left 42.8 degrees with 4 pF at the cold low-supply crossing.
      - The second stage keeps 1.5 mA, the load range is 1 to 3 pF, and the active current is held to
        2.0 mA.
-     - Own rows phase_margin_3p (F20) and active_budget (active bench, tt): 1.94 mA.
+     - Own rows phase_margin_3p (F20) and active_budget (active bench, tt): 1.94 mA with the detector.
    * - F29
      - serious
      - The noise-sized NMOS mirror fell into triode under the old VCN, -120 mV at ss_cold.
@@ -250,12 +250,12 @@ The first circuit departs from the plan in the points below. Each was run as the
    * - The PMOS legs are cut by gate clamps of PBIAS and VCP to VDD and by the footswitch of the NMOS
        leg that feeds them, not by series headswitches.
      - A headswitch in series with the 1.3 mA load would take headroom from the output swing.
-     - Row pd_current: PD_FF_HOT uA at ff_hot.
+     - Row pd_current: 0.99 uA at ff_hot.
    * - The release delay is timed by a pfet_01v8 of 0.42/4.0 held on by PDI into 0.45 pF, instead of
        a copy of the bias.
      - A copy of PBIAS ran several times too fast while the bias lines recovered, first from the bare
        pin (doc/notes/release_delay.rst), then with 5 pF on the line (doc/notes/release_timer.rst).
-     - Own rows c1_release, wakeup_line, follower_line and range_line. RELB falls 152 ns after
+     - Own rows c1_release, wakeup_line, follower_line and range_line. RELB falls 162 ns after
        release at tt.
    * - Rz is about 900 Ohm instead of 300 Ohm, and the output stage runs at 1.5 mA.
      - 300 Ohm left 56.5 degrees at tt (doc/notes/phase_margin_rz.rst), the cold low-supply
@@ -266,7 +266,7 @@ The first circuit departs from the plan in the points below. Each was run as the
      - The PBIAS undershoot kicked VOUT to 1.63 V for 2 ns at release (doc/notes/wakeup_kick.rst),
        and out of its range with 5 pF on the bias line. The 200 uA tail slowed the bias line and a
        VCN starting from VSS left the NMOS cascodes off at release (doc/notes/release_kick_vcn.rst).
-     - Own rows release_kick (KICK_WORST mV above VREF at worst, KICK_TT mV at tt) and range_line.
+     - Own rows release_kick (251 mV above VREF at worst, ss_cold, and 130 mV at tt) and range_line.
    * - The C1 switch is 64 um wide instead of 40 um.
      - 40 um left 10.8 mV on C1 at the cold low-supply crossing (doc/notes/c1_switch_crossing.rst).
      - Own row c1_release at five corners and the crossings.

@@ -4,7 +4,9 @@ LEPIF is a first-order active RC low-pass hard macro for the channel-select base
 zero-IF receiver, on SKY130 with 1.8 V devices. The input resistor R2 (1 kOhm) and the feedback network
 R1 (10 kOhm) in parallel with C1 (15.9 pF) give an inverting gain of R1/(R2 + 50 Ohm) = 9.52 from a
 50 Ohm source and a corner of 1/(2 pi R1 C1) = 1.00 MHz. A two-stage Miller op-amp holds the summing
-node at the 0.8 V reference. The supply range is 1.62 to 1.98 V and the temperature range -40 to 125 C.
+node at the 0.8 V reference. The supply range is 1.62 to 1.98 V, the temperature range -40 to 125 C,
+and VOUT drives a sampler of 1 to 3 pF. The input noise is 17.9 nV/rtHz at 100 kHz (tt, an estimate
+from .noise) for 1.94 mA.
 
 A power-down pin cuts every bias current, parks both stages and shorts C1. On release the op-amp first
 settles as a unity-gain follower with C1 still shorted. A delay, timed by a long PMOS whose current
@@ -12,25 +14,124 @@ depends on VDD alone, then opens the C1 switch. The delay starts only when a bia
 the PBIAS leg carry 75 % of the current that the IBIAS diode asks of it, so the filter always starts
 from VREF with C1 empty, however late the bias arrives and however long the bias lines take to recover.
 
-The datasheet, `doc/datasheet.rst`, gives the block diagram, pins, operating conditions, electrical
-characteristics, power-down rules and the model's use.
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics,
+noise, power-down rules and the model's use.
 
-## 1 Blocks
+## 1 Block diagram
+
+Every block inside lepif_opamp is drawn in one layout. lepif_network is not drawn yet, and the macro
+lepif places the two.
+
+```
+            +------------------------- lepif -----------------------------+
+            |                 +---------------- lepif_opamp ---------+    |
+   VIN --R2-+--+--------------|-INN   lepif_ota --> lepif_stage2 -----|-+--+-- VOUT
+            |  +--R1--+       |       (B = 1, cascoded) (CS, Cc + Rz) | |  |
+            |  +--C1--+-------|---------------------------------------|-+  |
+   VREF ----|-----------------|-INP                                  |    |
+   IBIAS ---|-----------------|-lepif_bias (mirrors, cascode bias)   |    |
+   PD ------|-----------------|-lepif_pdctl (PD buffer, bias-ready   |    |
+            |                 |             release, C1 switch)      |    |
+            |                 +--------------------------------------+    |
+            |  lepif_network holds R2, R1 and C1                          |
+            +-------------------------------------------------------------+
+```
 
 Each block is one hand-written SPICE subcircuit a file in `cells/`. The blocks are listed in the
 following table.
 
 | Cell            | Contents                                                                                   |
 |-----------------|--------------------------------------------------------------------------------------------|
-| lepif_bias      | IBIAS diode, PBIAS leg with 2 pF to VDD, VCP leg fed from NBIAS, VCN leg fed from PBIAS, footswitches, clamps |
-| lepif_ota       | nfet_01v8_lvt pair, cascoded PMOS mirrors with B = 2, cascoded NMOS 1:1 mirror, OUT1 park   |
-| lepif_stage2    | nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz 610 Ohm (res_high_po) |
+| lepif_bias      | IBIAS diode, PBIAS leg with 4 pF to VDD, VCP leg fed from NBIAS, VCN leg fed from PBIAS, footswitches, clamps |
+| lepif_ota       | nfet_01v8_lvt pair at 100 uA a side, cascoded PMOS mirrors with B = 1, cascoded NMOS 1:1 mirror of L = 4 um, OUT1 park |
+| lepif_stage2    | nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz near 900 Ohm (res_high_po) |
 | lepif_pdctl     | PD buffer, bias-ready detector, release timer (pfet_01v8 0.42/4.0 into 0.45 pF), RELB driver, nfet_01v8_lvt C1 switch 64/0.15 |
 | lepif_opamp     | The four blocks above, the drawn unit                                                     |
 | lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as ten cap_mim_m3_1 units |
 | lepif           | lepif_opamp and lepif_network, the macro                                                   |
 
-## 2 Layout
+## 2 Results
+
+Every figure below comes from `signoff run signoff/lepif.toml` at the five corners of the
+specification, with lepif_opamp extracted from its layout and lepif_network simulated from its
+schematic, unless the table says otherwise. The network is not drawn, so its bottom-plate load on VOUT
+(145 fF) is an estimate in its schematic, and the command's own table says "met on the schematic" for
+these rows. The tt column is the typical corner, and the last two columns give the worst value over
+the five corners and where it occurs.
+
+| Figure                                   | Bench     | tt        | Worst     | At       | Limit            |
+|------------------------------------------|-----------|-----------|-----------|----------|------------------|
+| Function error, two tones (%)            | function  | 0.81      | 1.11      | ss_hot   | 3 max            |
+| DC gain over R1/(R2 + 50 Ohm)            | dcgain    | 0.9996    | 0.9995    | ff_hot   | 0.99 to 1.01     |
+| f-3dB times 2 pi R1 C1                   | ac        | 0.959     | 0.946     | ss_hot   | 0.92 to 1.08     |
+| Settling, rising 0.8 V step (R1C1)       | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
+| Settling, falling 0.8 V step (R1C1)      | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
+| Phase margin, 2 pF, least of three levels (deg) | loop | 69.0   | 63.9      | ff_cold  | 55 min           |
+| Wake-up, 40 mV held (us)                 | wakeup    | 0.93      | 1.24      | ss_cold  | 2 max            |
+| Active current I(VDD) + I(IBIAS) (mA)    | active    | 1.94      |           |          | 2.5 max, tt      |
+| Powered-down current (uA)                | pdcurrent | 0.001     | 0.99      | ff_hot   | 5 max            |
+| Input offset sigma, 40 seeds (mV)        | offset    | 2.25      |           |          | 5 max, stretch   |
+| THD, 100 kHz, 0.8 Vpp (dB), transistors only | thd   | -91.3     |           |          | -50 max, stretch |
+| Model f-3dB over transistor f-3dB        | model     | 1.0008    | 1.0011    | ss_hot   | 0.97 to 1.03     |
+| Phase margin, 1 pF (deg)                 | loop      | 72.4      | 67.4      | ff_cold  | 55 min (own)     |
+| Phase margin, 3 pF (deg)                 | loop      | 65.6      | 60.5      | ff_cold  | 55 min (own)     |
+| Input noise at 100 kHz (nV/rtHz), .noise | noise     | 17.9      |           |          | 20 max (own), tt |
+| Active current against the budget (mA)   | active    | 1.94      |           |          | 2.0 max (own), tt |
+| GBW of lepif_opamp at 10 MHz (MHz)       | gbw       | 219       | 166       | ff_hot   | 220 min (plan)   |
+| Gain sigma, 40 seeds                     | dcgain    | 0.054     |           |          | 0.0666 max (own) |
+| Voltage on C1 at release (mV)            | wakeup    | 0.57      | 5.9       | ss_cold  | 10 max (own)     |
+| VOUT kick above VREF at release (mV)     | wakeup    | 130       | 251       | ss_cold  | 500 max (own)    |
+| Wake-up, 5 pF on IBIAS (us)              | wakeup    | 0.94      | 1.25      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, 5 pF (mV)        | wakeup    | 1.6       | 1.7       | ss_hot   | 10 max (own)     |
+| VOUT inside its range, 5 pF (mV)         | wakeup    | 139       | 136       | ff_hot   | 0 min (own)      |
+| Wake-up from a bias 0.4 us late (us)     | wakeup    | 1.39      | 1.72      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, bias 0.4 us late (mV) | wakeup | 1.8    | 2.5       | ff_hot   | 10 max (own)     |
+| Wake-up from a bias 2 us late (us)       | wakeup    | 1.39      | 1.72      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, bias 2 us late (mV) | wakeup | 1.9      | 2.5       | ff_hot   | 10 max (own)     |
+| VOUT inside its range, late bias (mV)    | wakeup    | 139       | 136       | ff_hot   | 0 min (own)      |
+| Least saturation margin (mV), schematic  | opmargin  | 97        | 55        | ss_hot   | 50 min (own)     |
+| Open-loop DC gain of lepif_opamp (dB)    | gbw       | 90.4      | 87.0      | ff_hot   | 70 min (own)     |
+| Model's fitted DC gain, filter load (dB) | model     | 89.2      | 86.1      | ff_hot   | 70 min (own)     |
+
+The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.946 R1C1 at most). The
+wake-up rows with a late bias time the settling from the bias's arrival, with 5 pF on the bias line.
+The saturation margin needs device probes, which extraction renumbers, so `signoff run
+signoff/schematic.toml` takes it from the schematic, and its worst is given over all eleven corners
+and crossings of that configuration. The open-loop DC gain is the own row of `signoff run
+signoff/opamp.toml`, on the extracted op-amp alone. The noise figure is an estimate from .noise with
+the bench's source and VREF feed made noiseless. The THD figure leaves out the resistors' own
+distortion, because the kit's ngspice model of res_high_po carries no voltage coefficient. The gbw
+bench's log lists the op-amp's poles and zeros.
+
+The crossings of the ranges (ss at 1.62 V with -40 C and low passives or 125 C and high passives, ff at
+1.62 V at -40 C and 125 C, tt with low and with high passives) are held to every row of the filter,
+the load-range margins and the wake-up rows by `signoff run signoff/crossings.toml`, again with the
+extracted op-amp. Every row is met there. The least phase margin, 62.1 degrees at ss, 1.62 V, -40 C
+with low passives, is held to its 57 degree budget, and 3 pF leaves 58.4 degrees there. `make
+crossings` writes the figures to `doc/crossings.rst`.
+
+One budget of the plan is missed. The GBW is 166 MHz at ff_hot, 205 MHz at ss_hot and 217 to
+219 MHz at ss_cold and tt against the 220 MHz floor, which three recorded attempts could not reach
+without losing the phase margin at ff_cold (doc/notes/gbw_ff_hot.rst), while the f3db row that the
+floor protects is met at every corner and crossing. `signoff/pending` lists it as out of reach, so
+`signoff run signoff/lepif.toml` ends in SIGNOFF OPEN and nothing is signed off. The other three
+configurations end in SIGNOFF PASS. `signoff/pending` also lists the network's and the macro's
+layouts, which are not drawn yet.
+
+Five planted faults, each a patch in `tests/faults/` that the faults check applies to a copy, are
+caught: a short VCP diode (the model's fitted DC gain falls under 70 dB), a short nulling resistor
+(phase margin), the release timer drawn at L = 0.40 um and at L = 0.15 um (follower error at release
+with 5 pF on IBIAS), all in `signoff/lepif.toml`, and an input-pair gate on the wrong net in the
+layout script (LVS in `signoff/opamp.toml`).
+
+The plots below come from the same benches with the extracted op-amp (`make plots`).
+
+![Filter response](doc/ac_corners.png)
+![Steps](doc/step_tt.png)
+![Wake-up](doc/wakeup_tt.png)
+![Loop gain](doc/loop_tt.png)
+
+## 3 Layout
 
 `layout/lepif_opamp.py`, a klayout.db script run by `make layout`, draws lepif_opamp into
 `build/gds/lepif_opamp.gds`. It reads every width, length and unit count from the SPICE lines of the
@@ -45,76 +146,11 @@ beside them the PMOS cascodes and the 1:1 PMOS mirror share one n ring. The mirr
 XM4, and likewise XM5 and XM6, at mirrored places, with every device's centroid in the middle of the
 row. No dummy sits on d1, d2, n6 or OUT1. The bias-ready detector sits right of the C1 switch in the
 power-down block, its copies drawn as one PBIAS finger and three NBIAS units. The output stage's load is 75 units of the PBIAS leg's
-20 uA unit. The cell is 222.5 x 77.5 um, 17,251 um2. `signoff run signoff/opamp.toml` finds it clean
+20 uA unit. The cell is 241.5 x 77.5 um, 18,719 um2. `signoff run signoff/opamp.toml` finds it clean
 in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), matches
 it to the schematic with Magic and netgen, and extracts it with capacitance only.
 
 ![Layout of lepif_opamp](doc/layout.png)
-
-## 3 Results
-
-Every figure below comes from `signoff run signoff/lepif.toml` at the five corners of the
-specification, with lepif_opamp extracted from its layout and lepif_network simulated from its
-schematic, unless the table says otherwise. The network is not drawn, so its bottom-plate load on VOUT
-(145 fF) is an estimate in its schematic. The tt column is the typical corner, and the last two columns
-give the worst value over the five corners and where it occurs. The command's own table says "met on
-the schematic" for these rows, and notes that lepif_network is simulated from its SPICE netlist.
-
-| Figure                                   | Bench     | tt        | Worst     | At       | Limit            |
-|------------------------------------------|-----------|-----------|-----------|----------|------------------|
-| Function error, two tones (%)            | function  | 0.80      | 1.08      | ss_hot   | 3 max            |
-| DC gain over R1/(R2 + 50 Ohm)            | dcgain    | 0.9993    | 0.9990    | ff_hot   | 0.99 to 1.01     |
-| f-3dB times 2 pi R1 C1                   | ac        | 0.959     | 0.946     | ss_hot   | 0.92 to 1.08     |
-| Settling, rising 0.8 V step (R1C1)       | step      | 4.89      | 4.98      | ss_hot   | 5.5 max          |
-| Settling, falling 0.8 V step (R1C1)      | step      | 4.89      | 4.99      | ss_hot   | 5.5 max          |
-| Phase margin, least of three levels (deg)| loop      | 71.1      | 64.0      | ff_cold  | 55 min           |
-| Wake-up, 40 mV held (us)                 | wakeup    | 0.92      | 1.21      | ss_cold  | 2 max            |
-| Active current I(VDD) + I(IBIAS) (mA)    | active    | 1.84      |           |          | 2.5 max, tt      |
-| Powered-down current (uA)                | pdcurrent | 0.001     | 0.99      | ff_hot   | 5 max            |
-| Input offset sigma, 40 seeds (mV)        | offset    | 3.69      |           |          | 5 max, stretch   |
-| THD, 100 kHz, 0.8 Vpp (dB)               | thd       | -89.6     |           |          | -50 max, stretch |
-| GBW of lepif_opamp at 10 MHz (MHz)       | gbw       | 222       | 169       | ff_hot   | 220 min (plan)   |
-| Gain sigma, 40 seeds                     | dcgain    | 0.049     |           |          | 0.0666 max (own) |
-| Voltage on C1 at release (mV)            | wakeup    | 0.58      | 5.9       | ss_cold  | 10 max (own)     |
-| VOUT kick above VREF at release (mV)     | wakeup    | 101       | 175       | ff_cold  | 500 max (own)    |
-| Wake-up, 5 pF on IBIAS (us)              | wakeup    | 0.92      | 1.22      | ss_cold  | 2 max (own)      |
-| Follower error at RELB, 5 pF (mV)        | wakeup    | 2.4       | 2.9       | ff_hot   | 10 max (own)     |
-| VOUT inside its range, 5 pF (mV)         | wakeup    | 140       | 137       | ff_hot   | 0 min (own)      |
-| Least saturation margin (mV), schematic  | opmargin  | 81        | 71        | ss_cold  | 50 min (own)     |
-| Open-loop DC gain of lepif_opamp (dB)    | gbw       | 84.6      | 81.6      | ff_hot   | 70 min (own)     |
-| Model f-3dB over transistor f-3dB        | model     | 1.0008    | 1.0010    | ss_hot   | 0.97 to 1.03     |
-| Model's fitted DC gain, filter load (dB) | model     | 83.5      | 80.7      | ff_hot   | 70 min (own)     |
-
-The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.995 R1C1 at most). The
-saturation margin needs device probes, which extraction renumbers, so `signoff run
-signoff/schematic.toml` takes it from the schematic. The open-loop DC gain is the own row of
-`signoff run signoff/opamp.toml`, on the extracted op-amp alone. The gbw bench's log lists the op-amp's
-poles and zeros.
-
-The crossings of the ranges (ss at 1.62 V with -40 C and low passives or 125 C and high passives, ff at
-1.62 V at -40 C and 125 C, tt with low and with high passives) are held to every row of the filter by
-`signoff run signoff/crossings.toml`, again with the extracted op-amp. Every row is met there, and the
-least phase margin, 61.8 degrees at ss, 1.62 V, -40 C with low passives, is held to its 57 degree
-budget. `make crossings` writes the figures to `doc/crossings.rst`.
-
-One budget of the plan is missed. The GBW is 169 MHz at ff_hot and 209 MHz at ss_hot against the
-220 MHz floor, which three recorded attempts could not reach without losing the phase margin at
-ff_cold (doc/notes/gbw_ff_hot.rst), while the f3db row that the floor protects is met at every corner
-and crossing. `signoff/pending` lists it as out of reach, so `signoff run signoff/lepif.toml` ends in
-SIGNOFF OPEN and nothing is signed off. The other three configurations end in SIGNOFF PASS.
-
-Four planted faults, each a patch in `tests/faults/` that the faults check applies to a copy, are
-caught: a short VCP diode (the model's fitted DC gain falls under 70 dB), a short nulling resistor
-(phase margin), a short release timer (follower error at release with 5 pF on IBIAS), all in
-`signoff/lepif.toml`, and an input-pair gate on the wrong net in the layout script (LVS in
-`signoff/opamp.toml`).
-
-The plots below come from the same benches with the extracted op-amp (`make plots`).
-
-![Filter response](doc/ac_corners.png)
-![Steps](doc/step_tt.png)
-![Wake-up](doc/wakeup_tt.png)
-![Loop gain](doc/loop_tt.png)
 
 ## 4 Use
 
