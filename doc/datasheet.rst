@@ -246,16 +246,18 @@ Two records outside CI, `make pd-glitch` and `make supply-ramp`, run the extract
 five corners and write their figures, failures included, to doc/pd_records.rst. Two rules follow
 from them.
 
-PD pulses must be at least 20 ns wide. A pulse resets the filter when it leaves C1 below 10 mV as PD
-falls and re-arms the whole release delay. Of the widths run (1 to 200 ns), the least that did so was
-5 ns at tt, ff_cold and ff_hot and 15 ns at ss_cold and ss_hot. A 10 ns pulse left 10.9 mV (ss_hot)
-and 19.4 mV (ss_cold) on C1, and a 5 ns pulse at ss_cold let VOUT peak at 1.353 V, above its range.
-The margin over 15 ns is kept because mismatch and the crossings were not run.
+PD pulses must be at least 50 ns wide. A pulse resets the filter when it leaves C1 below 10 mV as PD
+falls, sets RELB, and re-arms a release delay of at least 90 % of that after a 200 ns pulse. Of the
+widths run (1 to 200 ns), every width from 50 ns up did so at every corner. A 20 ns pulse left
+28.2 mV on C1 at ss_cold. A 30 ns pulse emptied C1 (5.3 mV at ss_cold) but gave 89 % of the full
+delay there, because the delay now also holds the bias's recovery, which is shorter after a short
+pulse, while the timer's own part is re-armed whole. The rule follows the records as they stand, with
+no further margin.
 
 PD must be held high until VDD has reached 1.62 V. With PD high during VDD ramps of 10 us and 1 us,
-C1 stays shorted and the wake-up after release settles in 0.65 to 1.21 us. With PD low during a
-10 us ramp, RELB falls 1.6 to 3.0 us before VDD reaches 1.62 V, at 1.13 to 1.35 V, and opens the
-switch with 123 to 215 mV on C1.
+C1 stays shorted and the wake-up after release settles in 0.68 to 1.32 us. With PD low during a
+10 us ramp, RELB falls 1.6 to 2.8 us before VDD reaches 1.62 V, at 1.16 to 1.35 V, and opens the
+switch with 112 to 192 mV on C1. A 1 us ramp with PD low releases after VDD reaches 1.62 V.
 
 9 Matching of two parts
 =======================

@@ -94,7 +94,8 @@ The findings are listed in the following table.
    * - F10
      - minor
      - A PD pulse of a few ns empties C1, and with PD low during a supply ramp RELB fires early.
-     - The datasheet states the least PD pulse, 20 ns, and that PD is held high until VDD reaches 1.62 V.
+     - The datasheet states the least PD pulse, 50 ns since the bias-ready release, and that PD is held
+       high until VDD reaches 1.62 V.
      - Records `make pd-glitch` and `make supply-ramp`, section 8 of the datasheet.
    * - F11
      - minor

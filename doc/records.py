@@ -249,9 +249,10 @@ def main():
         below = max((width for width in WIDTHS if width < least), default=None)
         between = f" The {below} ns pulse does not reset it at every corner." if below else ""
         rule = max(PULSE_RULE_NS, least)
+        margin = (" The margin is kept because mismatch and the crossings are not run here."
+                  if rule > least else "")
         pulse_rule = (f"A PD pulse must last at least {rule:g} ns. The least listed width that resets the "
-                      f"filter at every corner is {least:g} ns.{between} The margin is kept because mismatch "
-                      "and the crossings are not run here.")
+                      f"filter at every corner is {least:g} ns.{between}{margin}")
     else:
         pulse_rule = "No least PD pulse is given, because the run failed at some corner (see section 4)."
 
