@@ -8,8 +8,7 @@ of 50 ns, against 15 ns before, and the datasheet's 20 ns rule no longer held.
 
 Cause
 -----
-A 20 ns pulse left 28.2 mV on C1 at ss_cold, because the C1 switch now sees a longer PD buffer load
-and the larger bias nodes. A 30 ns pulse emptied C1 but gave 89 % of the delay after a 200 ns pulse at
+A 20 ns pulse left 28.2 mV on C1 at ss_cold, which was not traced further. A 30 ns pulse emptied C1 but gave 89 % of the delay after a 200 ns pulse at
 ss_cold, against the record's 90 %: the delay from PD falling now holds the bias's recovery up to the
 detector's trip, and a short pulse lets the bias fall less, so it recovers sooner. The timer's own
 part is re-armed whole in both cases.
