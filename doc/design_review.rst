@@ -115,7 +115,7 @@ The findings are listed in the following table.
      - Every locked row must pass with the extracted lepif_opamp inside lepif, in the configuration
        that extracts it, and stays open until it does.
      - lepif_opamp is drawn (layout/lepif_opamp.py), DRC- and LVS-clean (`signoff run
-       signoff/opamp.toml`), and every row of lepif.toml and crossings.toml runs with it extracted.
+       signoff/opamp.toml`, whose DRC runs no antenna or density rules), and every row of lepif.toml and crossings.toml runs with it extracted.
    * - F14
      - serious
      - R1 and R2 units of 1.00 um, a width that the kit does not draw, gave a gain sigma of 2.2 % of
