@@ -218,7 +218,7 @@ The curves below come from `make plots`, which runs the benches on the extracted
 
 The op-amp's flicker noise still dominates at 100 kHz. The OTA runs its pair at 100 uA a side
 (gm1 = 1.5 mS) with B = 1, so every mirror device is referred to the input through gm/gm1 of 0.4 to
-0.67, and its NMOS mirror runs at L = 4 um, where this kit's flicker noise is a quarter of that at
+0.67, and its NMOS mirror runs at L = 4 um, where this kit's flicker noise is about 0.28 of that at
 L = 1 um. The five largest contributors at 100 kHz, from the noise bench on the schematic at tt
 (`signoff sim signoff/schematic.toml noise --corner tt`, because extraction renumbers the devices), are
 given in the second table. The resistor noise in the same run agrees with 4kT R1 + G^2 4kT (R2 + 50) + (1 + G)^2 4kT 1k,
