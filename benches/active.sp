@@ -8,7 +8,7 @@ LEPIF active: idle supply current after wake-up
 VS     vsrc   0      dc 0.8
 VP     pdsrc  0      dc 0   pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 
-XDUT   vdd 0 vin vout vref ibias pd   lepif
+XDUT   vdd 0 vin vout vref ibias pd trim0 trim1 trim2 trim3 trim4 trim5  lepif
 
 .control
 save i(vdd) i(vib)

@@ -15,7 +15,7 @@ LEPIF noise: output and input-referred noise of the filter
 VS     vsrc   0      dc 0.8 ac 1
 VP     pdsrc  0      dc 0
 
-XDUT   vdd 0 vin vout vref ibias pd   lepif
+XDUT   vdd 0 vin vout vref ibias pd trim0 trim1 trim2 trim3 trim4 trim5  lepif
 
 .control
 set wr_singlescale

@@ -11,7 +11,7 @@ LEPIF opmargin: saturation margin of every sized device
 VS     vsrc   0      dc 0.8
 VP     pdsrc  0      dc 0
 
-XDUT   vdd 0 vin vout vref ibias pd   lepif
+XDUT   vdd 0 vin vout vref ibias pd trim0 trim1 trim2 trim3 trim4 trim5  lepif
 
 .control
 op

@@ -16,7 +16,7 @@ VS     vsrc   0      dc 0.84
 VP     pdsrc  0      dc 0   pulse(0 {vdd} 1u 1n 1n {max(pdwidth - 1, 0.001) * 1n} 1)
 
 XOPAMP   vdd 0 sum vref vout ibias pd   lepif_opamp
-XNETWORK vin sum vout 0              lepif_network
+XNETWORK vin sum vout 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5  lepif_network
 
 .control
 set wr_singlescale

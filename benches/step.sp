@@ -12,7 +12,7 @@ LEPIF step: 0.4 to 1.2 V output steps, rising and falling
 VS     vsrc   0      dc 0.8 pwl(0 0.842 4u 0.842 4.001u 0.758 8u 0.758 8.001u 0.842)
 VP     pdsrc  0      dc 0   pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 
-XDUT   vdd 0 vin vout vref ibias pd   lepif
+XDUT   vdd 0 vin vout vref ibias pd trim0 trim1 trim2 trim3 trim4 trim5  lepif
 
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ LEPIF thd: distortion at 100 kHz and 0.8 Vpp output
 VS     vsrc   0      dc 0.8 sin(0.8 42.2m 100k)
 VP     pdsrc  0      dc 0   pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 
-XDUT   vdd 0 vin vout vref ibias pd   lepif
+XDUT   vdd 0 vin vout vref ibias pd trim0 trim1 trim2 trim3 trim4 trim5  lepif
 
 .options reltol=1e-4
 .control

@@ -5,7 +5,7 @@
 * simulation setup supplies. The C1 switch sits inside the op-amp, across
 * its own INN and OUT.
 
-.subckt lepif VDD VSS VIN VOUT VREF IBIAS PD
+.subckt lepif VDD VSS VIN VOUT VREF IBIAS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 XOPAMP   VDD VSS SUM VREF VOUT IBIAS PD   lepif_opamp
-XNETWORK VIN SUM VOUT VSS                 lepif_network
+XNETWORK VIN SUM VOUT VSS VDD PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5  lepif_network
 .ends lepif

@@ -53,15 +53,17 @@ SIGNOFF_VALUES    = ROOT / "build" / "signoff" / "lepif" / "spec" / "values.csv"
 EDGES = (("rising", 4e-6, 12e-6), ("falling", 12e-6, 20e-6))
 
 FIT_FIGURES = (
-    ("f3db_ratio",     "f-3dB of the model over that of the transistors", "{:.4f}"),
-    ("a0_db",          "Open-loop DC gain (dB)",                           "{:.1f}"),
-    ("gbw_mhz",        "Gain-bandwidth (MHz)",                             "{:.0f}"),
-    ("fp2_mhz",        "Second pole (MHz)",                                "{:.0f}"),
-    ("slew_rise_v_us", "Slew rate, rising (V/us)",                         "{:.0f}"),
-    ("slew_fall_v_us", "Slew rate, falling (V/us)",                        "{:.0f}"),
-    ("vout_high_v",    "Highest VOUT (V)",                                 "{:.3f}"),
-    ("vout_low_v",     "Lowest VOUT (V)",                                  "{:.3f}"),
-    ("t_release_ns",   "Release delay of the model (ns)",                  "{:.0f}"),
+    ("f3db_ratio",        "f-3dB of the model over that of the transistors, code 32", "{:.4f}"),
+    ("f3db_ratio_code0",  "The same at code 0",                                       "{:.4f}"),
+    ("f3db_ratio_code63", "The same at code 63",                                      "{:.4f}"),
+    ("a0_db",             "Open-loop DC gain (dB)",                                   "{:.1f}"),
+    ("gbw_mhz",           "Gain-bandwidth (MHz)",                                     "{:.0f}"),
+    ("fp2_mhz",           "Second pole (MHz)",                                        "{:.0f}"),
+    ("slew_rise_v_us",    "Slew rate, rising (V/us)",                                 "{:.0f}"),
+    ("slew_fall_v_us",    "Slew rate, falling (V/us)",                                "{:.0f}"),
+    ("vout_high_v",       "Highest VOUT (V)",                                         "{:.3f}"),
+    ("vout_low_v",        "Lowest VOUT (V)",                                          "{:.3f}"),
+    ("t_release_ns",      "Release delay of the model (ns)",                          "{:.0f}"),
 )
 
 
@@ -188,6 +190,7 @@ def step_figures(folder, log):
     r1 = model_bench.printed(log, "r1_ohm")
     r2_total = model_bench.printed(log, "r2_ohm") + SOURCE_OHM
     c1 = model_bench.printed(log, "c1_f")
+    model_bench.check_codes(log, (32,), "long_step")
     if not (5e3 < r1 < 20e3 and 0.5e3 < r2_total < 2e3 and 5e-12 < c1 < 50e-12):
         raise RecordFailure(f"passives out of any corner's range: R1 {r1:g}, R2 + 50 {r2_total:g}, C1 {c1:g}")
     tau = r1 * c1
@@ -263,10 +266,11 @@ def document(fit_figures, fit_error, results):
     lines += heading(1, "Model")
     lines += [
         "The records below run lepif_opamp_va (model/lepif_opamp.va) in the filter at tt, with",
-        "lepif_network from its schematic and the shared fixture (50 Ohm source with 1 ns edges,",
-        "2 pF load). Its parameters are fitted by",
-        f"`{' '.join(FIT_CMD)}` from the extracted lepif_opamp. No figure below comes from",
-        "transistors, except the one quoted for comparison in section 3.",
+        "lepif_network from its schematic at code 32 and the shared fixture (50 Ohm source with",
+        "1 ns edges, 2 pF load). Its parameters are fitted by",
+        f"`{' '.join(FIT_CMD)}` from the extracted lepif_opamp, the two release delays at",
+        "code 63 and the rest at code 32. No figure below comes from transistors, except the one",
+        "quoted for comparison in section 3.",
         "",
     ]
     if fit_error is not None:
@@ -361,9 +365,10 @@ def document(fit_figures, fit_error, results):
     result = results[("step",)]
     lines += [
         "VS steps by 84 mV, so VOUT moves between 0.4 and 1.2 V, rising at 4 us and falling at 12 us",
-        "with 8 us holds (benches/model/long_step.inc). R1, R2 and C1 are read in the same run from",
-        "two DC points and the MIM units. Settling is to 1 % of the ideal step",
-        "(lepif.measure.step_settling), and the ratio is the step over the ideal step.",
+        "with 8 us holds (benches/model/long_step.inc). R1 and R2 are read in the same run from two",
+        "DC points, and C1 is the sum of Cfix and the bank units that code 32 turns on. Settling is",
+        "to 1 % of the ideal step (lepif.measure.step_settling), and the ratio is the step over the",
+        "ideal step.",
         "",
     ]
     if isinstance(result, Exception):

@@ -22,6 +22,8 @@ T_PD      = 0.5e-6
 RUN_LIMIT = 600
 RELEASE_ROUNDS    = 8
 RELEASE_TOLERANCE = 0.5e-9
+CODES             = (32, 0, 63)
+RELEASE_CODE      = 63
 
 
 class BenchError(RuntimeError):
@@ -81,6 +83,32 @@ def card(parameters):
     return " ".join(f"{name}={value:.6e}" for name, value in parameters.items())
 
 
+def trim_codes(log):
+    """Every trim_code that the log prints, in order, as whole numbers."""
+    codes = []
+    for text in re.findall(r"(?m)^trim_code\s*=\s*(\S+)\s*$", log):
+        if not re.fullmatch(NUMBER, text):
+            raise BenchError(f"trim_code is not a number: {text!r}")
+        value = float(text)
+        if value != round(value) or not 0 <= value <= 63:
+            raise BenchError(f"trim_code {value:g} is not a code of the bank")
+        codes.append(int(value))
+    return codes
+
+
+def check_codes(log, expected, name):
+    """Fails unless the run set exactly the expected codes, in that order."""
+    found = trim_codes(log)
+    if found != list(expected):
+        shown = ", ".join(str(code) for code in found) or "none"
+        raise BenchError(f"{name}: the TRIM pins gave codes {shown}, not "
+                         f"{', '.join(str(code) for code in expected)}")
+
+
+def code_tag(code):
+    return "" if code == CODES[0] else f"_code{code}"
+
+
 # ----------------------------------------------------------------------------
 # Fit and comparison
 # ----------------------------------------------------------------------------
@@ -136,13 +164,15 @@ def bench(folder, header, netlist):
     parameters["idd_off"] = printed(log, "idd_off_a")
 
     # release, transistors, then the model's two delays until both agree
-    transistors("release", "release.inc")
+    check_codes(transistors("release", "release.inc"), (RELEASE_CODE,), "release")
     data = records("release.txt")
     follow, half = fit.release(column(data, "time"), column(data, "v(vout)"), T_PD, VREF)
     parameters["tau_bias"] = follow / math.log(2)
-    parameters["t_release"] = max(half - 110e-9, follow)
+
+    # VOUT passes half-way about ln 2 R1 C1 after the release, 153 ns at code 63
+    parameters["t_release"] = max(half - 153e-9, follow)
     for _ in range(RELEASE_ROUNDS):
-        model("release", "release.inc", parameters)
+        check_codes(model("release", "release.inc", parameters), (RELEASE_CODE,), "model release")
         data = model_records("release.txt")
         follow_model, half_model = fit.release(column(data, "time"), column(data, "v(vout)"), T_PD, VREF)
         if abs(follow_model - follow) <= RELEASE_TOLERANCE and abs(half_model - half) <= RELEASE_TOLERANCE:
@@ -154,22 +184,32 @@ def bench(folder, header, netlist):
                          f"follower {follow_model * 1e9:.2f} ns against {follow * 1e9:.2f} ns, "
                          f"half-way {half_model * 1e9:.2f} ns against {half * 1e9:.2f} ns")
 
-    # filter, transistors and model
-    transistors("filter", "filter.inc")
-    data = records("filter.txt")
-    corner = measure.f3db(column(data, "frequency"), column(data, "v(vout)"))
-    model("filter", "filter.inc", parameters)
-    data = model_records("filter.txt")
-    corner_model = measure.f3db(column(data, "frequency"), column(data, "v(vout)"))
+    # filter at every code, transistors and model, one set of parameters
+    def corners(log, read, name):
+        check_codes(log, CODES, name)
+        found = {}
+        for code in CODES:
+            data = read(f"filter{code_tag(code)}.txt")
+            found[code] = measure.f3db(column(data, "frequency"), column(data, "v(vout)"))
+        if not found[0] > found[32] > found[63]:
+            raise BenchError(f"{name}: f-3dB does not fall as the code rises "
+                             f"({', '.join(f'{found[code] / 1e6:.4f}' for code in (0, 32, 63))} MHz "
+                             "at codes 0, 32 and 63)")
+        return found
+
+    corner = corners(transistors("filter", "filter.inc"), records, "filter")
+    corner_model = corners(model("filter", "filter.inc", parameters), model_records, "model filter")
 
     (folder / "lepif_opamp.model").write_text(
         "* lepif_opamp.model  fitted by lepif.model_bench, do not edit\n"
         f"* corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
         f".model lepif_va lepif_opamp_va {card(parameters)}\n")
 
-    emit("f3db_ratio", corner_model / corner)
-    emit("f3db_mhz", corner / 1e6)
-    emit("f3db_model_mhz", corner_model / 1e6)
+    for code in CODES:
+        emit(f"f3db_ratio{code_tag(code)}", corner_model[code] / corner[code])
+    for code in CODES:
+        emit(f"f3db_mhz{code_tag(code)}", corner[code] / 1e6)
+        emit(f"f3db_model_mhz{code_tag(code)}", corner_model[code] / 1e6)
     emit("a0_db", 20 * math.log10(parameters["a0"]))
     emit("gbw_mhz", parameters["gbw"] / 1e6)
     emit("fp2_mhz", parameters["fp2"] / 1e6)

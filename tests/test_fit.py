@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from lepif.fit import crossing, open_loop, release, slew, swing, two_pole
+from lepif.model_bench import BenchError, check_codes, trim_codes
 from lepif.measure import MeasureError
 
 FREQ = np.logspace(1, 9, 401)
@@ -170,3 +171,46 @@ def test_crossing_first_and_last():
     assert crossing(t, y, 0.0, 0.5, last=True) == pytest.approx(3.0, abs=1e-6)
     with pytest.raises(MeasureError):
         crossing(t, y, 2.0, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Codes in the model bench's logs
+# ----------------------------------------------------------------------------
+
+LOG_OF_CODES = """\
+Circuit: LEPIF model fit: filter
+trim_code = 3.200000e+01
+No. of Data Rows : 801
+trim_code = 0.000000e+00
+No. of Data Rows : 801
+trim_code = 6.300000e+01
+"""
+
+
+def test_trim_codes_read_in_order():
+    assert trim_codes(LOG_OF_CODES) == [32, 0, 63]
+    check_codes(LOG_OF_CODES, (32, 0, 63), "filter")
+
+
+def test_check_codes_catches_a_code_that_did_not_take():
+    stuck = LOG_OF_CODES.replace("0.000000e+00", "3.200000e+01")
+    with pytest.raises(BenchError, match="32, 32, 63"):
+        check_codes(stuck, (32, 0, 63), "filter")
+    with pytest.raises(BenchError):
+        check_codes(LOG_OF_CODES, (32, 63, 0), "filter")
+
+
+def test_check_codes_needs_every_code():
+    with pytest.raises(BenchError, match="none"):
+        check_codes("Circuit: LEPIF model fit: filter\n", (32, 0, 63), "filter")
+    with pytest.raises(BenchError):
+        check_codes(LOG_OF_CODES.replace("trim_code = 6.300000e+01\n", ""), (32, 0, 63), "filter")
+
+
+def test_trim_codes_rejects_garbled_values():
+    with pytest.raises(BenchError, match="not a number"):
+        trim_codes("trim_code = nan\n")
+    with pytest.raises(BenchError, match="not a code"):
+        trim_codes("trim_code = 3.150000e+01\n")
+    with pytest.raises(BenchError, match="not a code"):
+        trim_codes("trim_code = 6.400000e+01\n")

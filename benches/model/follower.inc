@@ -9,7 +9,7 @@ VP     pdsrc  0      dc 0
 VLOAD  vload  0      0.8
 
 XOPAMP vdd 0 vout vin vout ibias pd   amp
-XLOAD  vload vload vout 0            lepif_network
+XLOAD  vload vload vout 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5  lepif_network
 
 .control
 set wr_singlescale

@@ -8,7 +8,7 @@ VS     vsrc   0      dc 0.84
 VP     pdsrc  0      dc 0   pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
 
 XOPAMP   vdd 0 sum vref vout ibias pd   amp
-XNETWORK vin sum vout 0              lepif_network
+XNETWORK vin sum vout 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5  lepif_network
 
 .control
 set wr_singlescale

@@ -13,7 +13,7 @@ VTONE  vtone  0      dc 0   sin(0 {tone_b} {freq_b})
 VP     pdsrc  0      dc 0
 
 XOPAMP   vdd 0 sum vref vout ibias pd   amp
-XNETWORK vin sum vout 0              lepif_network
+XNETWORK vin sum vout 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5  lepif_network
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-13
 .control
