@@ -6,7 +6,6 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF    ?= signoff
 CONFIG     := signoff/lepif.toml
-CONFIGS    := signoff/lepif.toml signoff/opamp.toml signoff/crossings.toml signoff/schematic.toml
 
 .PHONY: all tables layout model function test pytest signoff pending crossings plots datasheet clean
 
@@ -55,8 +54,21 @@ pending:
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 
 # Every configuration runs, and the first failure is reported at the end.
+# lepif.toml and crossings.toml run side by side, because the faults of
+# lepif.toml rerun their benches one corner after another and leave cores
+# free. Each run's output is printed whole once all have ended.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*.rc; status=0; \
+	$(SIGNOFF) run signoff/lepif.toml -j 8 > $(SIGNOFF_LOGS)/lepif.log 2>&1 & lepif=$$!; \
+	( $(SIGNOFF) run signoff/crossings.toml -j 4 > $(SIGNOFF_LOGS)/crossings.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/crossings.rc; \
+	  $(SIGNOFF) run signoff/opamp.toml -j 4 > $(SIGNOFF_LOGS)/opamp.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/opamp.rc; \
+	  $(SIGNOFF) run signoff/schematic.toml -j 4 > $(SIGNOFF_LOGS)/schematic.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/schematic.rc ) & others=$$!; \
+	wait $$lepif || status=1; wait $$others; \
+	for name in lepif crossings opamp schematic; do cat $(SIGNOFF_LOGS)/$$name.log; done; \
+	for name in crossings opamp schematic; do [ "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 ] || status=1; done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Records outside CI

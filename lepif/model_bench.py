@@ -6,11 +6,10 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from lepif import fit, measure
+from lepif import fit, measure, spice
 from lepif.post import NUMBER, column, emit
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -50,26 +49,11 @@ NA VDD VSS INN INP OUT IBIAS PD lepif_va
 
 def run(folder, name, deck, amp, header, netlist, osdi=None):
     """Run one deck on the transistors or the model; returns its log text."""
-    path = folder / f"{name}.sp"
     lines = [f"LEPIF model fit: {name}"]
     if osdi:
         lines += [".control", f"pre_osdi {osdi}", ".endc"]
     lines += [f".include {header}", f".include {netlist}", amp, f".include {DECKS / deck}", ".end", ""]
-    path.write_text("\n".join(lines))
-
-    log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, timeout=RUN_LIMIT,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {RUN_LIMIT} s") from None
-    log.write_text(done.stdout)
-    errors = [line for line in done.stdout.splitlines()
-              if re.search(r"(?i)\berror\b|failed|singular|timestep too small", line)]
-    if done.returncode != 0 or errors:
-        shown = errors[0] if errors else f"exit {done.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({shown}), see {log}")
-    return done.stdout
+    return spice.simulate(folder, name, "\n".join(lines), RUN_LIMIT)
 
 
 def printed(log, name):

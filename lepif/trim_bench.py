@@ -6,12 +6,11 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from lepif import measure
+from lepif import measure, spice
 from lepif.post import NUMBER, column, emit
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -152,24 +151,6 @@ def deck(name, code, header, netlist, condition=None):
     return "\n".join(lines)
 
 
-def simulate(folder, name, text):
-    """Write and run one deck; returns its log text."""
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, timeout=RUN_LIMIT,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired:
-        raise TrimError(f"{name}: ngspice ran past {RUN_LIMIT} s") from None
-    log.write_text(done.stdout)
-    errors = [line for line in done.stdout.splitlines()
-              if re.search(r"(?i)\berror\b|failed|singular|timestep too small", line)]
-    if done.returncode != 0 or errors:
-        shown = errors[0] if errors else f"exit {done.returncode}"
-        raise TrimError(f"{name}: ngspice failed ({shown}), see {log}")
-    return done.stdout
-
-
 def printed(log, name):
     """The last 'name = number' that a log holds."""
     found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
@@ -214,7 +195,7 @@ class Runs:
             tag = "test" if condition == (TEST_TEMP, TEST_VDD) else "corner"
             name = f"code{code:02d}_{tag}"
             override = condition if tag == "test" else None
-            log = simulate(self.folder, name, deck(name, code, self.header, self.netlist, override))
+            log = spice.simulate(self.folder, name, deck(name, code, self.header, self.netlist, override), RUN_LIMIT)
             self.read[tag] = check_run(log, code, *condition)
             data = measure.read_wrdata(self.folder / f"{name}.txt")
             self.done[key] = measure.f3db(column(data, "frequency"), column(data, "v(vout)"))

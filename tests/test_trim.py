@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from lepif import measure, trim_bench
+from lepif.spice import SpiceError
 from lepif.trim_bench import (TrimError, beside, best, bisect, check_monotonic, check_run, deck,
                               error_pct, printed, search)
 
@@ -195,7 +196,7 @@ def test_truncated_log_fails():
 # ----------------------------------------------------------------------------
 
 def test_run_without_response_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim_bench, "simulate", lambda folder, name, text: run_log())
+    monkeypatch.setattr(trim_bench.spice, "simulate", lambda folder, name, text, limit: run_log())
     runs = trim_bench.Runs(tmp_path, "h.spice", "n.spice")
     with pytest.raises(measure.MeasureError):
         runs.f3db(11, TEST)
@@ -203,7 +204,7 @@ def test_run_without_response_file_fails(tmp_path, monkeypatch):
 
 def test_run_with_dropped_override_fails(tmp_path, monkeypatch):
     log = run_log().replace("temp_c = 2.7000000000e+01", "temp_c = -4.000000000e+01")
-    monkeypatch.setattr(trim_bench, "simulate", lambda folder, name, text: log)
+    monkeypatch.setattr(trim_bench.spice, "simulate", lambda folder, name, text, limit: log)
     runs = trim_bench.Runs(tmp_path, "h.spice", "n.spice")
     with pytest.raises(TrimError, match="-40 C"):
         runs.f3db(11, TEST)
@@ -215,10 +216,10 @@ def test_main_fails_when_a_run_fails(tmp_path, monkeypatch, capsys):
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
 
-    def failing(folder, name, text):
-        raise TrimError(f"{name}: ngspice failed (exit 1)")
+    def failing(folder, name, text, limit):
+        raise SpiceError(f"{name}: ngspice failed (exit 1)")
 
-    monkeypatch.setattr(trim_bench, "simulate", failing)
+    monkeypatch.setattr(trim_bench.spice, "simulate", failing)
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
                         "SIGNOFF_TEMP": "-40", "SIGNOFF_VDD": "1.62"}.items():
         monkeypatch.setenv(name, str(value))

@@ -1,0 +1,29 @@
+# ============================================================================
+# spice.py  one ngspice batch run of a command bench's deck
+# ============================================================================
+
+import re
+import subprocess
+
+FAILURE = re.compile(r"(?i)\berror\b|failed|singular|timestep too small")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def simulate(folder, name, text, limit):
+    """Write NAME.sp in folder, run it and keep NAME.log; returns the log text."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, timeout=limit,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice ran past {limit} s") from None
+    log.write_text(done.stdout)
+    errors = [line for line in done.stdout.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or errors:
+        shown = errors[0] if errors else f"exit {done.returncode}"
+        raise SpiceError(f"{name}: ngspice failed ({shown}), see {log}")
+    return done.stdout
