@@ -6,8 +6,7 @@ LEPIF loop: phase margin of the closed filter loop by Tian's method
 * the loop crosses. Node oa is the op-amp side, vout the network and sampler
 * side. VS sets VOUT near 0.4, 0.8 and 1.2 V in turn, because the margin
 * moves with the output level, and each level runs with the fixture's 2 pF
-* sampler and with 1 pF and 3 pF, the ends of the stated load range. The
-* whole set runs at code 32 and again at codes 0 and 63, the ends of the bank.
+* sampler and with 1 pF and 3 pF, the ends of the stated load range.
 
 .include fixture.inc
 
@@ -24,35 +23,29 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) i(vprobe)
 
-* output levels, loads and codes
-* The 2 pF runs at code 32 keep the plain file names.
+* output levels and loads
+* The 2 pF runs keep the plain file names.
 set levels = ( low   mid  high  )
 set inputs = ( 0.842 0.8  0.758 )
 set loads  = ( 2p    1p   3p    )
 set tags   = ( ""    _1p  _3p   )
-set codes  = ( 32    0    63    )
-set ctags  = ( ""    _c0  _c63  )
 
-foreach trim 1 2 3
-  alterparam code = $codes[$trim]
-  reset
-  foreach level 1 2 3
-    alter vs dc = $inputs[$level]
-    op
-    let vout_level = v(vout)
-    echo "vout_$levels[$level]$ctags[$trim] = $&vout_level"
+foreach level 1 2 3
+  alter vs dc = $inputs[$level]
+  op
+  let vout_level = v(vout)
+  echo "vout_$levels[$level] = $&vout_level"
 
-    foreach load 1 2 3
-      alter cload = $loads[$load]
-      alter @vprobe[acmag] = 1
-      alter @iprobe[acmag] = 0
-      ac dec 50 1k 10g
-      wrdata loop_voltage_$levels[$level]$tags[$load]$ctags[$trim].txt v(vout) i(vprobe)
-      alter @vprobe[acmag] = 0
-      alter @iprobe[acmag] = 1
-      ac dec 50 1k 10g
-      wrdata loop_current_$levels[$level]$tags[$load]$ctags[$trim].txt v(vout) i(vprobe)
-    end
+  foreach load 1 2 3
+    alter cload = $loads[$load]
+    alter @vprobe[acmag] = 1
+    alter @iprobe[acmag] = 0
+    ac dec 50 1k 10g
+    wrdata loop_voltage_$levels[$level]$tags[$load].txt v(vout) i(vprobe)
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 50 1k 10g
+    wrdata loop_current_$levels[$level]$tags[$load].txt v(vout) i(vprobe)
   end
 end
 .endc

@@ -168,6 +168,10 @@ def loop_margin(folder, run):
     return measure.phase_margin(freq, gain)
 
 
+# file tag of each bank code that loop_codes runs
+LOOP_CODES = {0: "_c0", 63: "_c63"}
+
+
 def loop(folder):
     for load, tag in LOOP_LOADS.items():
         margins, crossings = {}, {}
@@ -178,6 +182,20 @@ def loop(folder):
         print(f"note: least margin with {load} at the {level} output level")
         emit(f"phase_margin{tag}_deg", margin)
         emit(f"crossover{tag}_mhz", crossings[level] / 1e6)
+
+
+def loop_codes(folder):
+    """Least margin of each bank end over every level and load."""
+    for code, code_tag in LOOP_CODES.items():
+        margins, crossings = {}, {}
+        for tag in LOOP_LOADS.values():
+            for level in LOOP_LEVELS:
+                run = f"{level}{tag}{code_tag}"
+                margins[run], crossings[run] = loop_margin(folder, run)
+        run, margin = least(margins)
+        print(f"note: least margin at code {code} in run {run}")
+        emit(f"phase_margin_code{code}_deg", margin)
+        emit(f"crossover_code{code}_mhz", crossings[run] / 1e6)
 
 
 def thd(folder):
@@ -374,7 +392,7 @@ def noise(folder):
 
 
 BENCHES = {name: globals()[name] for name in
-           ("function", "dcgain", "ac", "step", "wakeup", "loop", "thd", "opmargin", "gbw", "noise")}
+           ("function", "dcgain", "ac", "step", "wakeup", "loop", "loop_codes", "thd", "opmargin", "gbw", "noise")}
 
 
 def run_bench(prog, benches, errors, argv=None):

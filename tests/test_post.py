@@ -453,6 +453,48 @@ def test_loop_without_a_level(tmp_path, capsys):
     assert_fails(capsys, "loop", folder)
 
 
+def codes_folder(folder, code0, code63):
+    # code0 and code63 map a load tag to the levels run with it at that code
+    for code_tag, loads in (("_c0", code0), ("_c63", code63)):
+        freq = 10 ** (3 + np.arange(351) / 50)
+        for tag, levels in loads.items():
+            for level, scale in levels.items():
+                voltage, current = tian_runs(freq, scale)
+                write_wrdata(folder / f"loop_voltage_{level}{tag}{code_tag}.txt",
+                             {"frequency": freq, "v(vout)": voltage[:, 1], "i(vprobe)": voltage[:, 2]})
+                write_wrdata(folder / f"loop_current_{level}{tag}{code_tag}.txt",
+                             {"frequency": freq, "v(vout)": current[:, 1], "i(vprobe)": current[:, 2]})
+    return folder
+
+
+def even_loads(**changed):
+    loads = {tag: dict(LOOP_LEVELS) for tag in LOOP_TAGS}
+    for key, scale in changed.items():
+        level, tag = key.split("_", 1) if "_" in key else (key, "")
+        loads["" if tag == "2p" else f"_{tag}"][level] = scale
+    return loads
+
+
+@pytest.mark.parametrize("code0, code63, worst0, worst63", [
+    (even_loads(high_3p=2.5), even_loads(low_1p=1.6), "high_3p_c0", "low_1p_c63"),
+    (even_loads(low_1p=1.6), even_loads(high_3p=2.5), "low_1p_c0", "high_3p_c63"),
+], ids=["code0-3p-code63-1p", "code0-1p-code63-3p"])
+def test_loop_codes_least_margin_of_each_code(tmp_path, capsys, code0, code63, worst0, worst63):
+    figures, notes = figures_of(capsys, "loop_codes", codes_folder(tmp_path, code0, code63))
+    for code, loads, worst in ((0, code0, worst0), (63, code63, worst63)):
+        level, tag, _ = worst.split("_")
+        scale = loads[f"_{tag}"][level]
+        assert figures[f"phase_margin_code{code}_deg"] == pytest.approx(loop_margin(scale)[0], abs=0.2)
+        assert figures[f"phase_margin_code{code}_deg"] < loop_margin()[0] - 5
+        assert figures[f"crossover_code{code}_mhz"] == pytest.approx(loop_margin(scale)[1] / 1e6, rel=5e-3)
+        assert f"note: least margin at code {code} in run {worst}" in notes
+
+
+def test_loop_codes_without_code63(tmp_path, capsys):
+    folder = codes_folder(tmp_path, even_loads(), {})
+    assert_fails(capsys, "loop_codes", folder)
+
+
 @pytest.mark.parametrize("figures", [{}, {"low": 60.0, "mid": float("nan")}])
 def test_least_rejects_empty_or_non_finite(figures):
     with pytest.raises(post.PostError):

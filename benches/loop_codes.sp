@@ -1,0 +1,58 @@
+LEPIF loop_codes: phase margin at the ends of the C1 bank
+* ============================================================================
+* loop_codes.sp  Tian's probe at codes 0 and 63
+* ============================================================================
+* The loop is broken at the op-amp output, the one wire that every signal of
+* the loop crosses. Node oa is the op-amp side, vout the network and sampler
+* side. VS sets VOUT near 0.4, 0.8 and 1.2 V in turn, because the margin
+* moves with the output level, and each level runs with the fixture's 2 pF
+* sampler and with 1 pF and 3 pF, the ends of the stated load range. The
+* whole set runs at code 0 and at code 63, the ends of the bank; loop.sp
+* holds code 32.
+
+.include fixture.inc
+
+VS     vsrc   0      dc 0.8
+VP     pdsrc  0      dc 0
+
+XOPAMP  vdd 0 sum vref oa ibias pd   lepif_opamp
+XNETWORK vin sum vout 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5  lepif_network
+VPROBE oa     vout   dc 0 ac 1
+IPROBE 0      vout   dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vprobe)
+
+* output levels, loads and codes
+set levels = ( low   mid  high  )
+set inputs = ( 0.842 0.8  0.758 )
+set loads  = ( 2p    1p   3p    )
+set tags   = ( ""    _1p  _3p   )
+set codes  = ( 0     63    )
+set ctags  = ( _c0   _c63  )
+
+foreach trim 1 2
+  alterparam code = $codes[$trim]
+  reset
+  foreach level 1 2 3
+    alter vs dc = $inputs[$level]
+    op
+    let vout_level = v(vout)
+    echo "vout_$levels[$level]$ctags[$trim] = $&vout_level"
+
+    foreach load 1 2 3
+      alter cload = $loads[$load]
+      alter @vprobe[acmag] = 1
+      alter @iprobe[acmag] = 0
+      ac dec 50 1k 10g
+      wrdata loop_voltage_$levels[$level]$tags[$load]$ctags[$trim].txt v(vout) i(vprobe)
+      alter @vprobe[acmag] = 0
+      alter @iprobe[acmag] = 1
+      ac dec 50 1k 10g
+      wrdata loop_current_$levels[$level]$tags[$load]$ctags[$trim].txt v(vout) i(vprobe)
+    end
+  end
+end
+.endc
