@@ -80,11 +80,12 @@ crossings: layout
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
-# The datasheet's tables come from a whole run of lepif.toml, from the noise
-# and PSRR benches at every corner, and from the noise bench on the schematic
+# The datasheet's tables come from a whole run of lepif.toml, from the active,
+# noise and PSRR benches at every corner, and from the noise bench on the schematic
 # at tt, whose device names the contributor table needs.
 datasheet: layout model
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(SIGNOFF) sim $(CONFIG) active --corner $(RECORD_CORNERS) -j 4 || status=1; \
 	$(SIGNOFF) sim $(CONFIG) noise --corner $(RECORD_CORNERS) -j 4 || status=1; \
 	$(SIGNOFF) sim signoff/schematic.toml noise --corner tt || status=1; \
 	$(SIGNOFF) sim $(CONFIG) psrr --corner $(RECORD_CORNERS) -j 4 || status=1; \

@@ -29,7 +29,7 @@ XMA1   pga    pga    vddba vddba sky130_fd_pr__pfet_01v8  w=4 l=1 ad=1.16 as=1.1
 XMA2   ibiasa pga    vddba vddba sky130_fd_pr__pfet_01v8  w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 XOPAMP   vdda 0 sum vref vout ibiasa pd   lepif_opamp
-XNETWORK vin sum vout 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5  lepif_network
+XNETWORK vin sum vout 0 vdda pd trim0 trim1 trim2 trim3 trim4 trim5  lepif_network
 
 .control
 set wr_singlescale

@@ -5,8 +5,9 @@
 * has charged the delay capacitor to the inverter threshold, about 160 ns at
 * tt and 90 to 300 ns over the corners. Its current depends on VDD alone, so no
 * glitch of the bias lines at release can shorten the delay. The bias-ready
-* detector holds the capacitor empty until the PBIAS leg carries most of its
-* current, so the whole delay follows the bias's arrival.
+* detector holds the capacitor empty until the PBIAS leg has caught up with
+* the IBIAS diode, whatever the bias level, so the whole delay follows the
+* bias's arrival.
 
 .subckt lepif_pdctl VDD VSS PD PDI PDB INN OUT PBIAS IBIAS
 
@@ -24,10 +25,12 @@ XRD   dly   PDI   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29
 * bias-ready detector
 * One PBIAS finger sources into rdy against three NBIAS units and a floor set
 * by VDD, so rdy rises once the PBIAS leg carries 75 % of the current that
-* NBIAS asks of it. The floor, a quarter of the release timer's current, keeps
-* the charge that a floating IBIAS pin holds in power-down from tripping the
-* ratio alone. Once ready, XDA opens the sink and rdy stays high until PD. The
-* floor's diode keeps its current, so that no node of the detector floats.
+* NBIAS asks of it. The trip is a ratio, not a bias level, so an IBIAS that
+* ramps up slowly is released at a fraction of its final value. The floor, a
+* quarter of the release timer's current, keeps the charge that a floating
+* IBIAS pin holds in power-down from tripping the ratio alone. Once ready, XDA
+* opens the sink and rdy stays high until PD. The floor's diode keeps its
+* current, so that no node of the detector floats.
 XDP   rdy   PBIAS VDD   VDD  sky130_fd_pr__pfet_01v8     w=3.09   l=0.28 ad=0.90 as=0.90 pd=6.76 ps=6.76  $ gm/Id 8  Id 20u  Id/W 6.482u  units 1
 XDA   rdy   hold  nd    VSS  sky130_fd_pr__nfet_01v8     w=1.00   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch  cuts the sink once ready  units 1
 XDN   nd    IBIAS sd    VSS  sky130_fd_pr__nfet_01v8     w=15.72  l=1.00 ad=4.56 as=4.56 pd=32.02 ps=32.02  $ gm/Id 17  Id 15u  Id/W 953.8n  units 3

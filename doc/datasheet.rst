@@ -11,14 +11,16 @@ LEPIF is a first-order active RC low-pass filter for the channel-select baseband
 zero-IF receiver. An input resistor R2 of 1 kOhm and a feedback network of R1 (10 kOhm) in parallel
 with C1 (15.9 pF) around a two-stage Miller op-amp give an inverting gain of R1/(R2 + 50 Ohm) = 9.52
 from a 50 Ohm source, and a corner of 1/(2 pi R1 C1) = 1.00 MHz. The op-amp holds the summing node at
-a 0.8 V reference. R1 and R2 are res_high_po units of one size, so the gain rests on a ratio, and C1
-is ten cap_mim_m3_1 units.
+a 0.8 V reference. R1 and R2 are res_high_po units of one size, so the gain rests on a ratio. C1 is a
+fixed part and a six-bit bank of equal cap_mim_m3_1 units, set by the pins TRIM<5:0>, and code 32
+gives 15.9 pF. A part trimmed once at test holds its corner within 2 % of 1.00 MHz at 27 C and 1.8 V
+and within 7 % over temperature and supply.
 
 A power-down pin cuts every bias current, parks both stages and shorts C1 with a MOS switch. On
 release the op-amp first settles as a unity-gain follower with C1 still shorted. A delay timed by a
 long PMOS, whose current depends on VDD alone, then opens the switch. The delay starts once a
-bias-ready detector sees the bias mirrors carry most of their current, so the filter always starts
-from VREF with C1 empty, also when the bias arrives after PD falls.
+bias-ready detector sees the PBIAS leg catch up with the IBIAS diode, whatever the bias level, so the
+filter starts from VREF with C1 empty, also when the bias arrives after PD falls.
 
 The features below are figures of `signoff run` on signoff/lepif.toml and
 signoff/crossings.toml, with the op-amp extracted:
@@ -32,12 +34,16 @@ signoff/crossings.toml, with the op-amp extracted:
   1.84 us of the bias's arrival when IBIAS comes up to 2 us after PD falls
 * 1.94 mA active at tt, and at most 1 uA powered down
 * 1.62 to 1.98 V, -40 to 125 C
+* Corner within 2 % of 1.00 MHz after one trim at 27 C and 1.8 V, and within 7 % from -40 to 125 C
+  and 1.62 to 1.98 V, for every process and passive set
+* Phase margin, supply rejection and power-down current held at every trim code
 * Verilog-A model of the op-amp, fitted at each corner from the extracted layout
 
 2 Block diagram
 ===============
 
-The macro consists of the op-amp, drawn as one cell, and the passive network.
+The macro consists of the op-amp, drawn as one cell, and the passive network with the C1 bank and
+its switches.
 
 ::
 
@@ -50,7 +56,8 @@ The macro consists of the op-amp, drawn as one cell, and the passive network.
      IBIAS ---|-----------------|-lepif_bias (mirrors, cascode bias)   |    |
      PD ------|-----------------|-lepif_pdctl (PD buffer, RELB, C1 sw) |    |
               |                 +--------------------------------------+    |
-              |  lepif_network holds R2, R1 and C1                          |
+              |  lepif_network: R2, R1, and C1 as Cfix + a six-bit bank     |
+     TRIM<5:0>|--> lepif_trim: the bank's switches and their drivers        |
               +-------------------------------------------------------------+
 
 The blocks are listed in the following table.
@@ -66,11 +73,15 @@ The blocks are listed in the following table.
      - nfet_01v8_lvt input pair at 100 uA a side, cascoded PMOS mirrors with B = 1, cascoded NMOS 1:1
        mirror of L = 4 um
    * - lepif_stage2
-     - nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc of 0.9 pF with Rz of about 900 Ohm
+     - nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc of 0.9 pF with Rz of about 940 Ohm
    * - lepif_pdctl
      - PD buffer, bias-ready detector, release timer, RELB driver, nfet_01v8_lvt C1 switch of 64/0.15 um
    * - lepif_network
-     - R2 and R1 as eleven res_high_po units of 2.85 x 7.52 um, C1 as ten MIM units
+     - R2 and R1 as eleven res_high_po units of 2.85 x 7.52 um, C1 as Cfix (48 MIM units) and a
+       six-bit bank (63 units), and lepif_trim
+   * - lepif_trim
+     - Six nfet_01v8_lvt bank switches, transmission gates that tie an off unit to VOUT, NOR input
+       gates with PD, drivers on a rail filtered from VDD
 
 3 Pins
 ======
@@ -112,6 +123,10 @@ The pins of the macro are listed in the following table.
      - input
      - CMOS, active high
      - Power-down, held high while VDD ramps
+   * - TRIM<5:0>
+     - input
+     - CMOS, static
+     - C1 code, TRIM5 the most significant bit; driven whenever VDD is up, set before PD falls
 
 4 Operating conditions
 ======================
@@ -190,6 +205,11 @@ distortion in simulation.
 The phase margin rows hold the load range. The loop bench reads the least margin of VOUT at 0.4, 0.8
 and 1.2 V with 1 pF, 2 pF and 3 pF on VOUT, and the crossings hold the same rows.
 
+The active current is held at tt only, because the specification's 2.5 mA and the design's 2.0 mA
+budget are typical-corner figures. The figures below give it at every corner.
+
+.. include:: datasheet_active.rst
+
 6 Typical characteristics
 =========================
 
@@ -242,25 +262,67 @@ rows hold with the bare IBIAS pin, with 5 pF on the bias line, and with the bias
 2 us after PD falls with 5 pF on its line, when the settling is timed from the bias's arrival. The
 detector draws no current in power-down, and 0.4 to 1.2 uA once it has tripped.
 
+Both currents of the detector follow IBIAS, so the release waits until the PBIAS leg has caught up
+with the IBIAS diode, whatever the bias level, and not for the full bias. The record `make bias-ramp`
+(extracted op-amp, doc/pd_records.rst) ramps IBIAS from 0 to 10 uA over 10 us from PD's fall, with
+5 pF on the bias line. RELB fell 2.8 to 3.3 us after PD, at 28 to 33 % of the final bias, with the
+summing node within 3.2 mV of VREF and VOUT 136 mV or more inside its range, and VOUT settled 3.4 to
+4.3 us after PD fell. Slower ramps were not run.
+
 Two records outside CI, `make pd-glitch` and `make supply-ramp`, run the extracted op-amp at the
 five corners and write their figures, failures included, to doc/pd_records.rst. Two rules follow
 from them.
 
-PD pulses must be at least 50 ns wide. A pulse resets the filter when it leaves C1 below 10 mV as PD
-falls, sets RELB, and re-arms a release delay of at least 90 % of that after a 200 ns pulse. Of the
-widths run (1 to 200 ns), every width from 50 ns up did so at every corner. A 20 ns pulse left
-28.2 mV on C1 at ss_cold. A 30 ns pulse emptied C1 (5.3 mV at ss_cold) but gave 89 % of the full
-delay there, because the delay now also holds the bias's recovery, which is shorter after a short
-pulse, while the timer's own part is re-armed whole. The rule follows the records as they stand, with
-no further margin.
+PD pulses must be at least 100 ns wide. A pulse resets the filter when it leaves C1 below 10 mV as
+PD falls, sets RELB, and re-arms a release delay of at least 90 % of that after a 200 ns pulse. Of
+the widths run (1 to 200 ns, at code 32), every width from 100 ns up did so at every corner, and the
+other corners reset from 20 ns or less. At ss_cold a 50 ns pulse left 18.3 mV on C1, because PD
+switches every bank unit on and the C1 switch then empties up to 22 pF (doc/notes/pd_pulse_trim_bank.rst).
+The rule follows the records as they stand, with no further margin.
 
 PD must be held high until VDD has reached 1.62 V. With PD high during VDD ramps of 10 us and 1 us,
 C1 stays shorted and the wake-up after release settles in 0.68 to 1.32 us. With PD low during a
 10 us ramp, RELB falls 1.6 to 2.8 us before VDD reaches 1.62 V, at 1.16 to 1.35 V, and opens the
 switch with 112 to 192 mV on C1. A 1 us ramp with PD low releases after VDD reaches 1.62 V.
 
-9 Matching of two parts
-=======================
+9 C1 trim
+=========
+
+C1 is a fixed part Cfix of 48 units and a binary bank of 63 units, all cap_mim_m3_1 of 9.82 um with
+their bottom plates on OUT. Bit i of TRIM<5:0> switches 2^i units onto the summing node, so that
+
+::
+
+    C1 = Cfix + code x Cu,   Cfix = 48 Cu = 9.54 pF,   Cu = 0.199 pF at tt
+
+and code 32 gives the specification's 15.9 pF. Every unit is equal, so the step and the range scale
+with the passive corner as C1 does. One step is 1.25 % of C1 at code 32 and 1.7 % at code 11, so the
+best code leaves at most 0.85 % of quantisation. The rows of the specification bind at code 32, and
+every row of section 5 is held there.
+
+An on unit joins its top plate to SUM through an nfet_01v8_lvt switch of 2^i units of 7/0.15 um. An
+off unit's top plate is tied to VOUT by a transmission gate, so it holds no charge and never floats.
+The switch gates and the gates' n-wells run on VQ, a rail filtered from VDD by about 2.2 MOhm and
+3 pF, which keeps the supply rejection above 70 dB at 1 MHz at every code (section 5). Each TRIM pin
+enters a NOR gate with PD, so in power-down no TRIM level draws supply current, and every bank unit
+is switched on, so that the C1 switch empties them with C1. VQ is tied to VDD while PD is high.
+
+The TRIM pins are static CMOS inputs on VDD. They must be driven whenever VDD is up, and set before PD
+falls. A code changed while the filter is active moves charge onto C1, and the output then settles
+as after a step. An untrimmed part is tied to code 32.
+
+A part is trimmed once at test, at 27 C and 1.8 V. The test program measures the -3 dB frequency
+from VIN to VOUT (or times the step response) and bisects the code from the top bit down: it sets
+the bit, keeps it while the corner stays above the aim, and then compares the codes on either side
+of the result. The corner falls as the code rises. The aim is 1.004 MHz rather than 1.00 MHz, because
+R1 in res_high_po rises with temperature and the MIM has no temperature term: a code trimmed at 27 C
+runs about 3 % fast at -40 C and 6 % slow at 125 C. Holding 2 % at every temperature needs the code to
+follow the temperature, which a tuning loop would do.
+
+.. include:: datasheet_trim.rst
+
+10 Matching of two parts
+========================
 
 A later macro pairs two LEPIF filters as the I and Q channels. Their gain match is set by the
 mismatch of the R1 and R2 units. The own row gain_sigma gives the sigma of the DC gain over 40
@@ -269,7 +331,7 @@ differ in gain with a sigma of sqrt(2) times that figure, 0.076 V/V or 0.80 % of
 0.054 of the last run. The corner frequencies of two parts differ with the mismatch of R1 and C1,
 which was not run.
 
-10 Layout
+11 Layout
 =========
 
 lepif_opamp is drawn by layout/lepif_opamp.py (klayout.db) into build/gds/lepif_opamp.gds. The
@@ -285,7 +347,7 @@ are not run by the sign-off, so an integrator's flow must check them. lepif_netw
 
    lepif_opamp
 
-11 Behavioural model
+12 Behavioural model
 ====================
 
 model/lepif_opamp.va models the op-amp in Verilog-A with the pins of lepif_opamp (VDD, VSS, INN,
@@ -322,16 +384,17 @@ below its output limits, so its two-tone products say nothing of the macro's lin
 row holds on the transistors. The sweep shows where the fitted limits begin to clip, and the wake-up
 and step records agree with the transistor rows of section 5.
 
-12 Logic
+13 Logic
 ========
 
 LEPIF holds no synthesisable logic. Its power-down control is a transistor-level buffer, a timer and
 a switch driver in lepif_pdctl, which the rows wakeup, pd_current, function, c1_release and the
-wake-up rows with 5 pF on IBIAS and with a late bias judge on the extracted layout. The logic
-checks of the sign-off (a self-checking model bench, an Icarus reset test and the stock OpenROAD flow
+wake-up rows with 5 pF on IBIAS and with a late bias judge on the extracted layout. The trim pins
+enter static NOR gates and drivers in lepif_trim, whose states the trim, loop, psrr and pd_current
+rows judge at their codes. The logic checks of the sign-off (a self-checking model bench, an Icarus reset test and the stock OpenROAD flow
 with its slack) have nothing to run on, and no OpenROAD flow is part of the project.
 
-13 Sign-off status
+14 Sign-off status
 ==================
 
 `make test` runs pytest and `signoff run` on signoff/lepif.toml, signoff/opamp.toml,

@@ -94,8 +94,8 @@ The findings are listed in the following table.
    * - F10
      - minor
      - A PD pulse of a few ns empties C1, and with PD low during a supply ramp RELB fires early.
-     - The datasheet states the least PD pulse, 50 ns since the bias-ready release, and that PD is held
-       high until VDD reaches 1.62 V.
+     - The datasheet states the least PD pulse, 100 ns since the C1 bank (50 ns with the bias-ready
+       release alone), and that PD is held high until VDD reaches 1.62 V.
      - Records `make pd-glitch` and `make supply-ramp`, section 8 of the datasheet.
    * - F11
      - minor
@@ -204,8 +204,8 @@ The findings are listed in the following table.
        31 % at ss, and an AND with the timer adds no settling time after a late trip.
      - The detector compares a PBIAS unit with three NBIAS units, so its trip is a device ratio, and
        it holds the delay capacitor empty, so the whole delay follows the trip. A floor of a quarter
-       of the timer's current, cut once the detector trips, moves the trip by 1 to 6 % and keeps the
-       charge of a floating IBIAS pin from tripping it.
+       of the timer's current, which runs for as long as PD is low, moves the trip by 1 to 6 % and
+       keeps the charge of a floating IBIAS pin from tripping it.
      - The late-bias rows of F19.
    * - F27
      - serious

@@ -139,6 +139,12 @@ def wakeup(folder):
         emit(f"settle_{run}_us", settle * 1e6)
 
 
+def wakeup_line(folder):
+    line = table(folder, "wakeup_line.txt")
+    settle = measure.wakeup_settling(column(line, "time"), column(line, "v(vout)"), RELEASE, VREF)
+    emit("settle_line_us", settle * 1e6)
+
+
 LOOP_LEVELS = ("low", "mid", "high")
 
 # file tag and figure tag of each load on VOUT; the fixture's 2 pF has none
@@ -392,7 +398,7 @@ def noise(folder):
 
 
 BENCHES = {name: globals()[name] for name in
-           ("function", "dcgain", "ac", "step", "wakeup", "loop", "loop_codes", "thd", "opmargin", "gbw", "noise")}
+           ("function", "dcgain", "ac", "step", "wakeup", "wakeup_line", "loop", "loop_codes", "thd", "opmargin", "gbw", "noise")}
 
 
 def run_bench(prog, benches, errors, argv=None):

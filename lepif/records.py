@@ -23,6 +23,7 @@ WAKEUP_HOLD  = 4e-6
 
 PD_WIDTHS_NS = (1, 2, 5, 10, 15, 20, 30, 50, 100, 200)
 RAMP_CASES   = ("high_10us", "high_1us", "low_10us", "low_1us")
+FINAL_WINDOW = 0.5e-6
 
 # extraction turns the hierarchy's dots into underscores
 RELB_NAMES = ("v(xopamp.xpdctl_relb)", "v(xopamp.xpdctl.relb)")
@@ -222,6 +223,44 @@ def ramp(t, vdd, pd, vout, summing, relb, pd_high):
 
 
 # ------------------------------------------------------------------------------
+# IBIAS ramp
+# ------------------------------------------------------------------------------
+
+def ibias_ramp(t, vdd, pd, vout, vref, summing, relb, ibias):
+    """Figures of one release while IBIAS is still ramping up."""
+    t, (vdd, pd, vout, vref, summing, relb, ibias) = checked(
+        t, {"vdd": vdd, "pd": pd, "vout": vout, "vref": vref, "sum": summing, "relb": relb, "ibias": ibias})
+    fall = first_after(crossings(t, pd, vdd / 2, -1), t[0])
+    if fall is None:
+        raise RecordError("PD never falls through VDD / 2")
+    if at(t, relb, fall) < RELB_HIGH * at(t, vdd, fall):
+        raise RecordError("RELB is not high when PD falls")
+    start = first_after(crossings(t, relb, RELB_HIGH * vdd, -1), fall)
+    release = first_after(crossings(t, relb, vdd / 2, -1), fall)
+    if start is None or release is None:
+        raise RecordError("RELB never falls after PD")
+    if t[-1] - FINAL_WINDOW <= release:
+        raise RecordError("the record ends before the final bias can be read")
+
+    final = measure.average(t, ibias, t[-1] - FINAL_WINDOW, t[-1])
+    if final <= 0:
+        raise RecordError(f"the final IBIAS is {final:.3g} A, not a current into the pin")
+    after = t >= fall
+    figures = {
+        "release_us":       (release - fall) * 1e6,
+        "bias_release_pct": at(t, ibias, release) / final * 100,
+        "follower_mv":      abs(at(t, summing, start) - at(t, vref, start)) * 1e3,
+        "vc1_release_mv":   c1_mv(t, summing, vout, release),
+        "range_mv":         range_mv(vdd[after], vout[after]),
+    }
+    try:
+        figures["settle_us"] = measure.wakeup_settling(t, vout, fall, VREF, hold=WAKEUP_HOLD) * 1e6
+    except measure.MeasureError as error:
+        raise RecordError(f"settling after release: {error}") from None
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Run folders
 # ------------------------------------------------------------------------------
 
@@ -296,7 +335,25 @@ def supply_ramp(folder):
             emit(f"{name}_{case}", value)
 
 
-BENCHES = {"pd_glitch": pd_glitch, "supply_ramp": supply_ramp}
+def bias_ramp(folder):
+    path = folder / "bias_ramp.txt"
+    try:
+        data = measure.read_wrdata(path)
+    except measure.MeasureError as error:
+        raise RecordError(str(error)) from None
+    relb = [name for name in RELB_NAMES if name in data]
+    if not relb:
+        raise RecordError(f"{path} holds no RELB column among {sorted(data)}")
+    names = {"t": "time", "vdd": "v(vdd)", "pd": "v(pd)", "vout": "v(vout)", "vref": "v(vref)",
+             "summing": "v(sum)", "relb": relb[0], "ibias": "i(vib)"}
+    missing = [name for name in names.values() if name not in data]
+    if missing:
+        raise RecordError(f"{path} has no column {', '.join(missing)}")
+    for name, value in ibias_ramp(**{key: data[name] for key, name in names.items()}).items():
+        emit(name, value)
+
+
+BENCHES = {"pd_glitch": pd_glitch, "supply_ramp": supply_ramp, "bias_ramp": bias_ramp}
 
 
 def main(argv=None):

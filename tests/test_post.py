@@ -368,6 +368,20 @@ def test_wakeup_settling(tmp_path, capsys, final, tau, tau_line):
     assert figures["settle_line_us"] == pytest.approx(tau_line * LN100 * 1e6, abs=2e-4)
 
 
+@pytest.mark.parametrize("tau_line", [0.12e-6, 0.3e-6])
+def test_wakeup_line_settling(tmp_path, capsys, tau_line):
+    folder = wakeup_folder(tmp_path, tau=0.2e-6, tau_line=tau_line)
+    figures, _ = figures_of(capsys, "wakeup_line", folder)
+    assert list(figures) == ["settle_line_us"]
+    assert figures["settle_line_us"] == pytest.approx(tau_line * LN100 * 1e6, abs=2e-4)
+
+
+def test_wakeup_line_without_its_record(tmp_path, capsys):
+    folder = wakeup_folder(tmp_path)
+    (folder / "wakeup_line.txt").unlink()
+    assert_fails(capsys, "wakeup_line", folder)
+
+
 @pytest.mark.parametrize("final, late04, late2", [(0.419, 0.1e-6, 0.35e-6), (1.181, 0.35e-6, 0.1e-6)])
 def test_wakeup_late_bias_timed_from_arrival(tmp_path, capsys, final, late04, late2):
     folder = wakeup_folder(tmp_path, final=final, tau_late={"late04": late04, "late2": late2})

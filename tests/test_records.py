@@ -20,6 +20,7 @@ LN100  = math.log(100)
 RELB   = "v(xopamp.xpdctl_relb)"
 START  = 1e-6
 STOP   = 6.5e-6
+LEFT   = 3e-3
 
 
 # ----------------------------------------------------------------------------
@@ -77,6 +78,21 @@ def ramp_record(pd_high, tramp=10e-6, fire=None, left=0.0):
     return dict(t=t, vdd=vdd, pd=pd, vout=summing - c1, summing=summing, relb=relb)
 
 
+def bias_ramp_record(delay=2.5e-6, follower=-2.5e-3, stop=15e-6, relb_falls=True):
+    """IBIAS ramps over 10 us from PD falling; RELB falls after delay, then C1 fills with R1 C1."""
+    t = np.linspace(0.0, stop, round(stop / 1e-9) + 1)
+    fall = 0.5e-6
+    release = fall + delay
+    pd = edges(t, [fall], [VDD, 0.0])
+    relb = edges(t, [release], [VDD, 0.0]) if relb_falls else np.full_like(t, VDD)
+    ibias = np.interp(t, [0.0, fall, fall + 10e-6, stop], [0.0, 0.0, 10e-6, 10e-6])
+    vref = np.full_like(t, VREF - 0.5e-3)
+    summing = vref + follower
+    c1 = np.where(t < release, LEFT, HELD - (HELD - LEFT) * np.exp(-np.clip(t - release, 0, None) / TAU))
+    return dict(t=t, vdd=np.full_like(t, VDD), pd=pd, vout=summing - c1, vref=vref, summing=summing, relb=relb,
+                ibias=ibias)
+
+
 def in_range_time(tramp):
     return 0.1e-6 + tramp * (records.VDD_MIN - 1e-3) / VDD
 
@@ -89,6 +105,15 @@ def write_record(path, record, supply="v(vdd)"):
 def glitch_folder(folder, widths=records.PD_WIDTHS_NS, **options):
     for width in widths:
         write_record(folder / f"pd_glitch_{width}.txt", glitch_record(width * 1e-9, **options))
+    return folder
+
+
+def bias_ramp_folder(folder, **options):
+    record = bias_ramp_record(**options)
+    write_wrdata(folder / "bias_ramp.txt",
+                 {"time": record["t"], "v(vdd)": record["vdd"], "v(pd)": record["pd"], "v(vout)": record["vout"],
+                  "v(vref)": record["vref"], "v(sum)": record["summing"], RELB: record["relb"],
+                  "i(vib)": record["ibias"]})
     return folder
 
 
@@ -248,6 +273,63 @@ def test_ramp_rejects_a_supply_that_stays_low():
 
 
 # ----------------------------------------------------------------------------
+# IBIAS ramp
+# ----------------------------------------------------------------------------
+
+def bias_ramp_settling(delay, follower):
+    final = VREF - 0.5e-3 + follower - HELD
+    return delay + TAU * math.log((HELD - LEFT) / (0.01 * abs(final - VREF)))
+
+
+@pytest.mark.parametrize("delay, follower", [(2.5e-6, -2.5e-3), (1.2e-6, 5e-3)])
+def test_bias_ramp_known_answers(delay, follower):
+    figures = records.ibias_ramp(**bias_ramp_record(delay=delay, follower=follower))
+    assert figures["release_us"] == pytest.approx(delay * 1e6, abs=2e-3)
+    assert figures["bias_release_pct"] == pytest.approx(delay / 10e-6 * 100, abs=0.05)
+    assert figures["follower_mv"] == pytest.approx(abs(follower) * 1e3, abs=1e-3)
+    assert figures["vc1_release_mv"] == pytest.approx(LEFT * 1e3, abs=1e-3)
+    assert figures["range_mv"] == pytest.approx((VREF - 0.5e-3 + follower - HELD - 0.28) * 1e3, abs=0.5)
+    assert figures["settle_us"] == pytest.approx(bias_ramp_settling(delay, follower) * 1e6, rel=0.01)
+
+
+def test_bias_ramp_rejects_relb_that_never_falls():
+    with pytest.raises(records.RecordError, match="never falls"):
+        records.ibias_ramp(**bias_ramp_record(relb_falls=False))
+
+
+def test_bias_ramp_rejects_relb_low_at_release():
+    record = bias_ramp_record()
+    record["relb"] = np.zeros_like(record["t"])
+    with pytest.raises(records.RecordError, match="not high"):
+        records.ibias_ramp(**record)
+
+
+def test_bias_ramp_rejects_a_record_that_ends_at_release():
+    with pytest.raises(records.RecordError):
+        records.ibias_ramp(**bias_ramp_record(delay=2.5e-6, stop=3.2e-6))
+
+
+def test_bias_ramp_folder(tmp_path, capsys):
+    assert records.main(["bias_ramp", "--dir", str(bias_ramp_folder(tmp_path))]) == 0
+    values = printed(capsys.readouterr().out)
+    assert values["bias_release_pct"] == pytest.approx(25, abs=0.05)
+    assert values["follower_mv"] == pytest.approx(2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "column", "truncate"])
+def test_bias_ramp_folder_damaged(tmp_path, capsys, damage):
+    path = bias_ramp_folder(tmp_path) / "bias_ramp.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "column":
+        path.write_text(path.read_text().replace("i(vib)", "i(vx) "))
+    else:
+        path.write_text(path.read_text()[:-30])
+    assert records.main(["bias_ramp", "--dir", str(tmp_path)]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
 # Run folders
 # ----------------------------------------------------------------------------
 
@@ -362,3 +444,120 @@ def test_generator_rejects_a_missing_run(tmp_path, monkeypatch):
         module.read_post("supply_ramp", "ss_cold")
     with pytest.raises(SystemExit, match="missing"):
         module.extracted("pd_glitch")
+
+
+# ----------------------------------------------------------------------------
+# Follower spread generator
+# ----------------------------------------------------------------------------
+
+SPREAD_NAMES = ["follower_line_mv", "follower_late04_mv", "follower_late2_mv", "follower_offset_mv",
+                "follower_drift_mv", "follower_transient_line_mv", "follower_transient_late04_mv",
+                "follower_transient_late2_mv"]
+
+
+def sample_figures(offset, transient=-2.0):
+    figures = {"follower_offset_mv": offset, "follower_drift_mv": 0.004}
+    for run in ("line", "late04", "late2"):
+        figures[f"follower_transient_{run}_mv"] = transient
+        figures[f"follower_{run}_mv"] = abs(offset + transient)
+    return figures
+
+
+def spread_folder(tmp_path, offsets, skip_log=(), post_error=(), netlist="* lepif_opamp, extracted by Magic\n"):
+    """A wakeup run at ss_hot with one sample per offset, seeds from 1, and the nominal run."""
+    spec = tmp_path / "build" / "lepif.sim.wakeup" / "spec"
+    runs = {"ss_hot": sample_figures(0.0)}
+    runs.update({f"ss_hot_sample_{seed}": sample_figures(offset) for seed, offset in enumerate(offsets, 1)})
+    for where, figures in runs.items():
+        folder = spec / "wakeup" / where
+        folder.mkdir(parents=True)
+        if where in skip_log:
+            continue
+        printed_lines = "".join(f"{name} = {value:.10e}\n" for name, value in figures.items())
+        (folder / "run.log").write_text("No. of Data Rows : 10001\n" + printed_lines
+                                        + "Note: Simulation executed from .control section\n")
+        (folder / "post.log").write_text("settle_us = 8.4e-01\n" if where not in post_error
+                                         else "error: not settled\n")
+    netlists = tmp_path / "build" / "lepif.sim.wakeup" / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / "lepif_opamp.spice").write_text(netlist)
+    return spec
+
+
+def spread_generator(tmp_path, monkeypatch, samples):
+    module = generator(tmp_path, monkeypatch)
+    monkeypatch.setattr(module, "SPREAD_SAMPLES", samples)
+    monkeypatch.setattr(module, "SPREAD_OUTPUT", tmp_path / "follower_records.rst")
+    return module
+
+
+@pytest.mark.parametrize("values, least, most", [({1: 2.0, 2: -1.0, 3: 5.0}, (-1.0, 2), (5.0, 3)),
+                                                 ({1: 5.0, 2: 2.0, 3: -1.0}, (-1.0, 3), (5.0, 1))])
+def test_statistics_known_answers(tmp_path, monkeypatch, values, least, most):
+    module = generator(tmp_path, monkeypatch)
+    stats = module.statistics(values)
+    assert stats["mean"] == pytest.approx(2.0)
+    assert stats["sigma"] == pytest.approx(3.0)
+    assert stats["least"] == (pytest.approx(least[0]), least[1])
+    assert stats["most"] == (pytest.approx(most[0]), most[1])
+
+
+def test_statistics_needs_two_samples(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit):
+        generator(tmp_path, monkeypatch).statistics({1: 2.0})
+
+
+@pytest.mark.parametrize("offset_mean, transient, sigmas", [(0.0, -2.0, 4.0), (-1.0, -2.0, 3.5), (1.0, -2.0, 4.5), (0.0, 2.0, 4.0)])
+def test_limit_sigmas(tmp_path, monkeypatch, offset_mean, transient, sigmas):
+    module = generator(tmp_path, monkeypatch)
+    offset = {"mean": offset_mean, "sigma": 2.0}
+    assert module.limit_sigmas(offset, {"mean": transient}) == pytest.approx(sigmas)
+
+
+def test_spread_reads_every_sample(tmp_path, monkeypatch):
+    module = spread_generator(tmp_path, monkeypatch, 3)
+    spread_folder(tmp_path, [1.5, -3.0, 0.5])
+    nominal, samples = module.spread_runs()
+    assert sorted(samples) == [1, 2, 3]
+    assert samples[2]["follower_offset_mv"] == pytest.approx(-3.0)
+    assert samples[2]["follower_late2_mv"] == pytest.approx(5.0)
+    assert nominal["follower_line_mv"] == pytest.approx(2.0)
+    assert set(samples[1]) == set(SPREAD_NAMES)
+
+
+def test_spread_document(tmp_path, monkeypatch):
+    module = spread_generator(tmp_path, monkeypatch, 3)
+    spread_folder(tmp_path, [1.5, -3.0, 0.5])
+    assert module.spread_main() == 0
+    text = (tmp_path / "follower_records.rst").read_text()
+    assert "The largest row figure is 5.00 mV (follower_line, seed 2)" in text
+    assert "-3.000 (2)" in text and "1.500 (1)" in text
+
+
+@pytest.mark.parametrize("damage", ["missing sample", "extra sample", "no log", "no value", "ngspice error",
+                                    "post error", "schematic"])
+def test_spread_rejects_an_incomplete_run(tmp_path, monkeypatch, damage):
+    module = spread_generator(tmp_path, monkeypatch, 3)
+    offsets = [1.5, -3.0] if damage == "missing sample" else [1.5, -3.0, 0.5, 0.2] if damage == "extra sample" \
+        else [1.5, -3.0, 0.5]
+    options = {"no log": {"skip_log": ("ss_hot_sample_2",)}, "post error": {"post_error": ("ss_hot_sample_3",)},
+               "schematic": {"netlist": "* lepif_opamp\n"}}.get(damage, {})
+    spec = spread_folder(tmp_path, offsets, **options)
+    if damage == "no value":
+        log = spec / "wakeup" / "ss_hot_sample_1" / "run.log"
+        log.write_text(log.read_text().replace("follower_offset_mv = ", "follower_offset = "))
+    if damage == "ngspice error":
+        log = spec / "wakeup" / "ss_hot" / "run.log"
+        log.write_text("Error: no such vector t_start_late2\n" + log.read_text())
+    with pytest.raises(SystemExit):
+        module.spread_runs()
+
+
+@pytest.mark.parametrize("text", ["follower_offset_mv = 1.2x-03\n", "follower_offset_mv = nan\n"])
+def test_spread_rejects_a_garbled_value(tmp_path, monkeypatch, text):
+    module = spread_generator(tmp_path, monkeypatch, 3)
+    spec = spread_folder(tmp_path, [1.5, -3.0, 0.5])
+    log = spec / "wakeup" / "ss_hot_sample_3" / "run.log"
+    log.write_text(log.read_text() + text)
+    with pytest.raises(SystemExit):
+        module.spread_runs()

@@ -8,8 +8,10 @@ the delay capacitor empty, so the whole delay of 85 to 290 ns, timed by the long
 the bias's arrival. The detector compares two currents at node rdy. XDP, one finger of the PBIAS
 leg's pfet (3.09/0.28), sources the current that the PBIAS leg carries per finger. XDN, three units of
 the NBIAS array (3 x 5.24/1.0), sinks 15 uA for the 20 uA that NBIAS asks of that finger. rdy
-therefore rises once the PBIAS leg, the slowest leg behind its 2 pF, carries 75 % of what the IBIAS
+therefore rises once the PBIAS leg, the slowest leg behind its 4 pF, carries 75 % of what the IBIAS
 diode asks of it. Both copies are drawn as the units they copy, so the ratio holds over corners.
+Both currents follow IBIAS, so the trip is a ratio and not a bias level. The release waits until the
+PBIAS leg has caught up with the IBIAS diode, whatever the bias level, and not for the full bias.
 
 A floor is added to the sink. XFP, a pfet of 0.42/16 gated by PDI (the release timer four times
 longer), feeds the diode XFN, and XFM adds the same current to the sink (0.38 to 1.24 uA). Once rdy
@@ -63,6 +65,13 @@ to 94 % of its final current, so the PBIAS leg is compared with a ratio of a bia
 op-amp then has the whole VDD-timed delay while the bias settles. On the extracted op-amp RELB starts
 to fall 422 to 683 ns after the bias arrives, the summing node is within 2.5 mV of VREF there, and
 VOUT settles within 1.62 us of the arrival (ss_cold).
+
+A bias that ramps up slowly is caught up with long before it is complete. In the record `make
+bias-ramp` (doc/pd_records.rst, extracted op-amp) IBIAS ramps from 0 to 10 uA over 10 us from PD's
+fall with 5 pF on the line. RELB falls at 28 to 33 % of the final bias over the five corners, and at
+tt hold falls 150 ns earlier, at 28 % (scratch copy of the deck with hold probed). The op-amp at that
+bias still holds the summing node within 3.2 mV of VREF where RELB starts to fall, C1 holds at most
+6.2 mV, and VOUT stays 136 mV or more inside its range.
 
 Attempts that failed
 --------------------

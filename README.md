@@ -11,11 +11,23 @@ from .noise) for 1.94 mA.
 A power-down pin cuts every bias current, parks both stages and shorts C1. On release the op-amp first
 settles as a unity-gain follower with C1 still shorted. A delay, timed by a long PMOS whose current
 depends on VDD alone, then opens the C1 switch. The delay starts only when a bias-ready detector sees
-the PBIAS leg carry 75 % of the current that the IBIAS diode asks of it, so the filter always starts
-from VREF with C1 empty, however late the bias arrives and however long the bias lines take to recover.
+the PBIAS leg carry 75 % of the current that the IBIAS diode asks of it. The detector compares two
+currents that both follow IBIAS, so the release waits until the PBIAS leg has caught up with the IBIAS
+diode, whatever the bias level, and the filter starts from VREF with C1 empty however late the bias
+arrives and however long the bias lines take to recover. The release does not wait for the full bias.
+With IBIAS ramping from 0 to 10 uA over 10 us after PD falls, C1 opens at 28 to 33 % of the final bias
+with the follower within 3.2 mV of VREF (`make bias-ramp`, extracted op-amp, doc/pd_records.rst).
+
+C1 is a fixed part Cfix and a six-bit binary bank of equal MIM units, set by six static pins
+TRIM<5:0>, so that C1 = Cfix + code x Cu with Cfix = 9.54 pF and Cu = 0.199 pF. Code 32 gives the
+specification's 15.9 pF, and every row of the specification is held there. Untrimmed, the corner runs
+from 0.70 MHz (ff_hot) to 1.31 MHz (ss, -40 C, low passives). A test program finds the code once, at
+27 C and 1.8 V, which brings the corner within 2 % of 1.00 MHz for every process and passive set, and
+the same code holds it within 7 % over -40 to 125 C and 1.62 to 1.98 V. The bank's switch drivers run
+on a rail filtered from VDD, so that the supply rejection holds at every code.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics,
-noise, power-down rules and the model's use.
+noise, trim, power-down rules and the model's use.
 
 ## 1 Block diagram
 
@@ -33,22 +45,25 @@ lepif places the two.
    PD ------|-----------------|-lepif_pdctl (PD buffer, bias-ready   |    |
             |                 |             release, C1 switch)      |    |
             |                 +--------------------------------------+    |
-            |  lepif_network holds R2, R1 and C1                          |
+            |  lepif_network: R2, R1, and C1 as Cfix + a six-bit bank     |
+   TRIM<5:0>|--> lepif_trim: the bank's switches and their drivers        |
             +-------------------------------------------------------------+
 ```
 
-Each block is one hand-written SPICE subcircuit a file in `cells/`. The blocks are listed in the
-following table.
+Each block is one hand-written SPICE subcircuit a file in `cells/`, except lepif_network, whose
+regular netlist of 111 capacitor units is written by `cells/lepif_network.py` beside it. The blocks
+are listed in the following table.
 
 | Cell            | Contents                                                                                   |
 |-----------------|--------------------------------------------------------------------------------------------|
 | lepif_bias      | IBIAS diode, PBIAS leg with 4 pF to VDD, VCP leg fed from NBIAS, VCN leg fed from PBIAS, footswitches, clamps |
 | lepif_ota       | nfet_01v8_lvt pair at 100 uA a side, cascoded PMOS mirrors with B = 1, cascoded NMOS 1:1 mirror of L = 4 um, OUT1 park |
-| lepif_stage2    | nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz near 900 Ohm (res_high_po) |
+| lepif_stage2    | nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz near 940 Ohm (res_high_po) |
 | lepif_pdctl     | PD buffer, bias-ready detector, release timer (pfet_01v8 0.42/4.0 into 0.45 pF), RELB driver, nfet_01v8_lvt C1 switch 64/0.15 |
 | lepif_opamp     | The four blocks above, the drawn unit                                                     |
-| lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as ten cap_mim_m3_1 units |
-| lepif           | lepif_opamp and lepif_network, the macro                                                   |
+| lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as Cfix (48 units) and a six-bit bank (63 units) of cap_mim_m3_1 of 9.82 um, bottom plates on OUT, and lepif_trim |
+| lepif_trim      | Six nfet_01v8_lvt bank switches (2^i units of 7/0.15), transmission gates that tie an off unit to OUT, NOR input gates with PD, long-channel drivers on the filtered rail VQ |
+| lepif           | lepif_opamp and lepif_network, the macro, with pins TRIM0 to TRIM5                          |
 
 ## 2 Results
 
