@@ -41,6 +41,8 @@ PSRR = [
 
 MODEL = [
     ("f3db_ratio",     "Model f-3dB over transistor f-3dB",        ""),
+    ("f3db_ratio_code0",  "The same ratio at code 0",              ""),
+    ("f3db_ratio_code63", "The same ratio at code 63",             ""),
     ("a0_db",          "a0, open-loop gain at 10 Hz",             "dB"),
     ("gbw_mhz",        "gbw, gain times frequency at 1 MHz",      "MHz"),
     ("fp2_mhz",        "fp2, second pole",                        "MHz"),

@@ -30,8 +30,8 @@ signoff/crossings.toml, with the op-amp extracted:
 * Phase margin above 58 degrees in the closed filter loop for loads of 1 to 3 pF at every corner
   and crossing
 * Input noise of 17.9 nV/rtHz at 100 kHz at tt, an estimate from .noise
-* Wake-up to 1 % within 1.32 us of power-down release at every corner and crossing, and within
-  1.84 us of the bias's arrival when IBIAS comes up to 2 us after PD falls
+* Wake-up to 1 % within 1.33 us of power-down release at every corner and crossing, and within
+  1.86 us of the bias's arrival when IBIAS comes up to 2 us after PD falls
 * 1.94 mA active at tt, and at most 1 uA powered down
 * 1.62 to 1.98 V, -40 to 125 C
 * Corner within 2 % of 1.00 MHz after one trim at 27 C and 1.8 V, and within 7 % from -40 to 125 C
@@ -188,7 +188,10 @@ doc/crossings.rst.
 
 The rows of the specification and the project's own rows are given in the following table. Every
 figure comes from `signoff run signoff/lepif.toml`, with lepif_opamp simulated from its extracted
-layout and lepif_network from its schematic, whose bottom-plate load on VOUT is estimated.
+layout and lepif_network from its schematic, whose bottom-plate and wire loads are estimated. The
+specification's rows run at code 32, and the own rows of the trim hold the trimmed corner, the phase
+margin at codes 0 and 63, the supply rejection at codes 32 and 63 and the powered-down current at
+codes 0 and 63 and with every TRIM pin at VDD / 2.
 
 .. include:: datasheet_electrical.rst
 
@@ -318,6 +321,10 @@ of the result. The corner falls as the code rises. The aim is 1.004 MHz rather t
 R1 in res_high_po rises with temperature and the MIM has no temperature term: a code trimmed at 27 C
 runs about 3 % fast at -40 C and 6 % slow at 125 C. Holding 2 % at every temperature needs the code to
 follow the temperature, which a tuning loop would do.
+
+The ends of the bank are a choice of bandwidth rather than a trim, and the specification's rows are
+not held there. The table after the trim table gives their corner and wake-up: at code 0 the f-3dB
+ratio falls to 0.913 at ss_hot, and at code 63 the wake-up from a bias 2 us late takes up to 2.09 us.
 
 .. include:: datasheet_trim.rst
 

@@ -7,8 +7,9 @@ LEPIF design review
 Before design, the plan of LEPIF was worked through case by case against the specification alone,
 and a second reading of the plan added one more case (F1 to F13). The first circuit, with every row
 met on the schematic, was then read in the same way (F14 to F18), then the drawn op-amp (F19 to F25)
-and the fourth plan, which adds the noise, power and load budgets (F26 to F30). Each finding below states the
-failing case, its severity, the fix that the design carries, and the run or test that covers it.
+and the fourth plan, which adds the noise, power and load budgets (F26 to F30), then the re-sized
+op-amp (F31 to F36) and the plan of the C1 trim (F37 to F42). Each finding below states the failing
+case, its severity, the fix that the design carries, and the run or test that covers it.
 Figures are from `signoff run signoff/lepif.toml` at the five corners, with lepif_opamp extracted
 from its layout and lepif_network simulated from its schematic, unless the row says otherwise. Rows
 whose part is not built yet name the item of `signoff/pending` that holds them.
@@ -234,6 +235,109 @@ The findings are listed in the following table.
        mirrors.
      - Rule dropped. The NMOS mirror's gate load of about 1.5 pF puts its doublet near 60 MHz.
      - Rows phase_margin, settle_rise and settle_fall, own row gbw.
+   * - F31
+     - minor
+     - The gbw row's out-of-reach record rests on three attempts made on the previous first stage
+       (B = 2, 50 uA a side), and the row misses 220 MHz at four corners.
+     - Not yet made. Three attempts on today's op-amp, or the row met, belong with the assembled
+       macro.
+     - Open in `signoff/pending` (review_f31 beside lepif:spec:gbw): 166 MHz at ff_hot, 205 MHz at
+       ss_hot, 217 to 219 MHz at ss_cold and tt.
+   * - F32
+     - minor
+     - The active current I(VDD) + I(IBIAS) is 2.095 mA at ff_hot against the 2.0 mA budget (1.777 to
+       1.982 mA at the other corners), and the budget row runs at tt only, so no document showed it.
+     - The datasheet gives the active current at every corner, and says that the 2.0 mA budget and
+       the specification's 2.5 mA are typical-corner figures.
+     - doc/datasheet_active.rst, written by doc/datasheet.py from `signoff sim signoff/lepif.toml
+       active` at the five corners: 1.938 mA at tt, 2.095 mA at ff_hot.
+   * - F33
+     - minor
+     - The detector compares two currents that both follow IBIAS, not a bias level, so a slowly
+       ramping IBIAS opens C1 long before the full bias, while the README said the filter could not
+       start under a half-biased op-amp.
+     - The README, the datasheet, doc/notes/bias_ready.rst and the lepif_pdctl comments say that
+       the release waits until the PBIAS leg has caught up with the IBIAS diode, whatever the bias
+       level. The datasheet states the ramp that was run.
+     - Record `make bias-ramp` (doc/pd_records.rst, five corners): IBIAS 0 to 10 uA over 10 us from
+       PD's fall with 5 pF on the line, RELB at 28 to 33 % of the final bias, follower within
+       3.2 mV, VOUT 136 mV or more inside its range, settled 3.4 to 4.3 us after PD.
+   * - F34
+     - minor
+     - The follower rows read V(SUM) - V(VREF) where RELB starts to fall, which holds the op-amp's
+       offset beside a step of about -1.5 mV from the RELB edge: over 40 seeds at ss_hot the worst
+       is 4.95 mV, and a part reaches the 10 mV limit at an offset 4.2 sigma from the mean.
+     - The rows stay. The wakeup bench also prints the settled offset (follower_offset_mv, 30 ns
+       before RELB in the 2 us late run), its drift, and each row's transient part
+       (doc/notes/follower_offset.rst).
+     - `make follower-spread` (doc/follower_records.rst): offset sigma 2.10 mV, transient part -1.33
+       to -1.46 mV on average with about 0.10 mV sigma, drift at most 0.006 mV.
+       tests/test_wakeup_deck.py.
+   * - F35
+     - minor
+     - Stale text: F26 said the detector's floor is cut once it trips, where it runs for as long as
+       PD is low, and doc/notes/bias_ready.rst gave PBIAS 2 pF, where it has 4 pF.
+     - The texts follow cells/lepif_pdctl.spice and cells/lepif_bias.spice.
+     - Read with this table.
+   * - F36
+     - minor
+     - The detector's copies XDP and XDN are drawn in the power-down block with no dummies, far from
+       the PBIAS leg and the NBIAS array whose units they copy.
+     - Not yet made. It is drawn with the network's layout.
+     - Open in `signoff/pending` (review_f36).
+   * - F37
+     - serious
+     - A static code cannot hold 2 % over temperature: R1 in res_high_po rises about 8 % from -40 to
+       125 C while the MIM has no temperature term, so a search that trims each corner at its own
+       temperature describes no part that is trimmed once at test.
+     - The trim bench trims at 27 C and 1.8 V with the corner's process and passives, aiming at
+       1.004 MHz to centre the drift, and then holds that code at the corner's own temperature and
+       supply.
+     - Own rows trim_test and trim_held (trim bench) at the five corners and six crossings:
+       -0.35 to +0.82 % at the test condition and -6.10 to +3.84 % held.
+   * - F38
+     - serious
+     - Bank switches whose gates sit at VDD couple supply ripple into SUM, and the n-wells of the
+       ties sit at VDD as well.
+     - Gate drivers and tie n-wells on VQ, a rail filtered from VDD by four long PMOS (2.2 MOhm at tt)
+       and 3 pF, with a PMOS that ties VQ to VDD in power-down. A first rail of 1.1 MOhm and 2 pF left
+       70.0 dB at code 63 at ff_cold (doc/notes/trim_quiet_rail.rst).
+     - Own rows psrr_code32 and psrr_code63 (psrr bench, five corners): 78.6 and 75.7 dB at
+       1 MHz at worst. Planted fault bank_driver_rail (bit 5's driver on VDD) fails psrr_code32.
+   * - F39
+     - serious
+     - With TRIM undefined or at mid-rail in power-down the bank's input inverters draw supply
+       current, and short PMOS leak about 15 nA each at ff_hot.
+     - Each input gate is a NOR with PD on VDD, so PD high blocks every path from VDD whatever the
+       TRIM level, and every driver and gate PMOS has L of at least 1 um. The datasheet requires the
+       pins driven whenever VDD is up.
+     - Own rows pd_current_code0, pd_current_code63 and pd_current_trim_mid (pdcurrent bench, ff_hot):
+       0.989 uA, against 0.99 uA before the bank.
+   * - F40
+     - serious
+     - The bank's ends move rows that hold only at code 32: at code 63 with high passives R1C1
+       reaches about 300 ns, and at code 0 the f-3dB ratio at ss_hot is near 0.92.
+     - The specification's rows bind at code 32, which brackets every trimmed part. Stability is held
+       at every code, and the datasheet gives the wake-up and the f-3dB at codes 0 and 63.
+     - Own rows phase_margin_code0 and phase_margin_code63. `make trim-records` writes the ends'
+       table into the datasheet.
+   * - F41
+     - serious
+     - Thin margin at the high codes at the cold low-supply crossing, with the switch zero close to
+       the crossover.
+     - Bit i's switch is 2^i units of 7/0.15 um, so every zero sits at 0.45 GHz or more, three times
+       the 142 MHz crossover at ss, 1.62 V, -40 C. The bank first left 55.2 degrees at code 63 with
+       3 pF there, so Rz went from 6 to 7 um (doc/notes/phase_margin_code63.rst).
+     - Own rows phase_margin_code0 and phase_margin_code63 at the five corners and six crossings:
+       57.8 degrees at code 63 at worst (ss_cold_low). The drawn network is judged with the
+       network's layout.
+   * - F42
+     - minor
+     - The first bank's range was unbalanced, 3.3 % spare above the code that cold low-passive
+       corners need and 12 % below the code of the hot high-passive ones.
+     - Cfix is 48 units and Cu 0.199 pF, all units of 9.82 um, so code 32 gives 15.90 pF.
+     - Trim bench: the low-passive sets need codes 54 and 55, and code 63 leaves 7 % of range; the
+       high-passive sets need code 11, and code 0 leaves 21 %.
 
 
 3 Changes made during design
@@ -258,16 +362,17 @@ The first circuit departs from the plan in the points below. Each was run as the
        pin (doc/notes/release_delay.rst), then with 5 pF on the line (doc/notes/release_timer.rst).
      - Own rows c1_release, wakeup_line, follower_line and range_line. RELB falls 162 ns after
        release at tt.
-   * - Rz is about 900 Ohm instead of 300 Ohm, and the output stage runs at 1.5 mA.
+   * - Rz is about 940 Ohm instead of 300 Ohm, and the output stage runs at 1.5 mA.
      - 300 Ohm left 56.5 degrees at tt (doc/notes/phase_margin_rz.rst), the cold low-supply
        crossing needed more (doc/notes/phase_margin_crossing.rst), and the noise-sized mirrors and the
-       3 pF load more again (doc/notes/noise_mirrors.rst).
-     - Row phase_margin at five corners, own row phase_margin_ss_cold_low.
+       3 pF load more again (doc/notes/noise_mirrors.rst), and the C1 bank at code 63 more again
+       (doc/notes/phase_margin_code63.rst).
+     - Row phase_margin at five corners, own rows phase_margin_ss_cold_low and phase_margin_code63.
    * - PBIAS is decoupled to VDD by 4 pF, and VCN is clamped to VDD in power-down.
      - The PBIAS undershoot kicked VOUT to 1.63 V for 2 ns at release (doc/notes/wakeup_kick.rst),
        and out of its range with 5 pF on the bias line. The 200 uA tail slowed the bias line and a
        VCN starting from VSS left the NMOS cascodes off at release (doc/notes/release_kick_vcn.rst).
-     - Own rows release_kick (251 mV above VREF at worst, ss_cold, and 130 mV at tt) and range_line.
+     - Own rows release_kick (260 mV above VREF at worst, ss_cold, and 105 mV at tt) and range_line.
    * - The C1 switch is 64 um wide instead of 40 um.
      - 40 um left 10.8 mV on C1 at the cold low-supply crossing (doc/notes/c1_switch_crossing.rst).
      - Own row c1_release at five corners and the crossings.
@@ -278,3 +383,18 @@ The first circuit departs from the plan in the points below. Each was run as the
    * - The tail and the NBIAS mirrors run at gm/Id 17 instead of 14.
      - The tail had 38 mV of saturation margin at ss_cold (doc/notes/tail_headroom.rst).
      - Own row sat_margin at five corners.
+   * - Every bank unit is switched on in power-down, whatever the code.
+     - At release only the bits that go off move, pulled down by their drivers to VSS, so the
+       filtered rail VQ carries no load as the filter wakes. The off bits kick SUM and VOUT by tens
+       of mV as they turn off, inside the follower phase.
+     - Own rows range_line (115 mV at ff_hot, 136 mV before the bank) and follower_line. The model's
+       release fit runs at code 63, where no bit moves (doc/notes/model_release_code.rst).
+   * - The least PD pulse is 100 ns instead of 50 ns.
+     - With every unit on in power-down the C1 switch empties up to 22 pF, and a 50 ns pulse left
+       18.3 mV on C1 at ss_cold (doc/notes/pd_pulse_trim_bank.rst).
+     - Record `make pd-glitch`, section 8 of the datasheet.
+   * - Two rows' benches run apart: loop_codes holds codes 0 and 63, and wakeup_line repeats the
+       5 pF run of the wakeup bench.
+     - A planted fault reruns its row's whole bench at every corner, one corner after another, and
+       the release-timer faults with the whole wakeup bench took 9 minutes of CI.
+     - The faults check of `signoff run signoff/lepif.toml`: 234 s.

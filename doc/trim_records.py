@@ -70,9 +70,10 @@ def ends_lines():
     rows = []
     for code in CODES:
         for corner in CORNERS:
-            ac = printed(at_code("ac", corner, code, "run.log"), ["f3db_mhz", "f3db_ratio", "trim_code"])
-            if round(ac["trim_code"]) != code:
-                raise SystemExit(f"the ac run at {corner} read code {ac['trim_code']:g}, not {code}")
+            read = printed(at_code("ac", corner, code, "run.log"), ["trim_code"])["trim_code"]
+            if round(read) != code:
+                raise SystemExit(f"the ac run at {corner} read code {read:g}, not {code}")
+            ac = printed(at_code("ac", corner, code, "post.log"), ["f3db_mhz", "f3db_ratio"])
             wakeup = printed(at_code("wakeup", corner, code, "post.log"), ["settle_us", "settle_late2_us"])
             rows.append([str(code), corner, f"{ac['f3db_mhz']:.3f}", f"{ac['f3db_ratio']:.4f}",
                          f"{wakeup['settle_us']:.2f}", f"{wakeup['settle_late2_us']:.2f}"])

@@ -69,46 +69,55 @@ are listed in the following table.
 
 Every figure below comes from `signoff run signoff/lepif.toml` at the five corners of the
 specification, with lepif_opamp extracted from its layout and lepif_network simulated from its
-schematic, unless the table says otherwise. The network is not drawn, so its bottom-plate load on VOUT
-(145 fF) is an estimate in its schematic, and the command's own table says "met on the schematic" for
-these rows. The tt column is the typical corner, and the last two columns give the worst value over
-the five corners and where it occurs.
+schematic, unless the table says otherwise. The network is not drawn, so the bottom-plate load of
+the C1 bank on VOUT (206 fF) and its wire loads are estimates in its schematic, and the command's own
+table says "met on the schematic" for these rows. Every row of the specification runs at code 32. The
+tt column is the typical corner, and the last two columns give the worst value over the five corners
+and where it occurs.
 
 | Figure                                   | Bench     | tt        | Worst     | At       | Limit            |
 |------------------------------------------|-----------|-----------|-----------|----------|------------------|
-| Function error, two tones (%)            | function  | 0.81      | 1.11      | ss_hot   | 3 max            |
+| Function error, two tones (%)            | function  | 0.81      | 1.10      | ss_hot   | 3 max            |
 | DC gain over R1/(R2 + 50 Ohm)            | dcgain    | 0.9996    | 0.9995    | ff_hot   | 0.99 to 1.01     |
-| f-3dB times 2 pi R1 C1                   | ac        | 0.959     | 0.946     | ss_hot   | 0.92 to 1.08     |
+| f-3dB times 2 pi R1 C1                   | ac        | 0.959     | 0.945     | ss_hot   | 0.92 to 1.08     |
 | Settling, rising 0.8 V step (R1C1)       | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
-| Settling, falling 0.8 V step (R1C1)      | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
-| Phase margin, 2 pF, least of three levels (deg) | loop | 69.0   | 63.9      | ff_cold  | 55 min           |
-| Wake-up, 40 mV held (us)                 | wakeup    | 0.93      | 1.24      | ss_cold  | 2 max            |
+| Settling, falling 0.8 V step (R1C1)      | step      | 4.85      | 4.95      | ss_hot   | 5.5 max          |
+| Phase margin, 2 pF, least of three levels (deg) | loop | 70.2   | 64.8      | ss_hot   | 55 min           |
+| Wake-up, 40 mV held (us)                 | wakeup    | 0.93      | 1.25      | ss_cold  | 2 max            |
 | Active current I(VDD) + I(IBIAS) (mA)    | active    | 1.94      |           |          | 2.5 max, tt      |
 | Powered-down current (uA)                | pdcurrent | 0.001     | 0.99      | ff_hot   | 5 max            |
-| Input offset sigma, 40 seeds (mV)        | offset    | 2.25      |           |          | 5 max, stretch   |
-| THD, 100 kHz, 0.8 Vpp (dB), transistors only | thd   | -91.3     |           |          | -50 max, stretch |
-| Model f-3dB over transistor f-3dB        | model     | 1.0008    | 1.0011    | ss_hot   | 0.97 to 1.03     |
-| Phase margin, 1 pF (deg)                 | loop      | 72.4      | 67.4      | ff_cold  | 55 min (own)     |
-| Phase margin, 3 pF (deg)                 | loop      | 65.6      | 60.5      | ff_cold  | 55 min (own)     |
+| Input offset sigma, 40 seeds (mV)        | offset    | 2.06      |           |          | 5 max, stretch   |
+| THD, 100 kHz, 0.8 Vpp (dB), transistors only | thd   | -91.4     |           |          | -50 max, stretch |
+| Model f-3dB over transistor f-3dB        | model     | 1.0007    | 1.0009    | ff_cold  | 0.97 to 1.03     |
+| Phase margin, 1 pF (deg)                 | loop      | 73.7      | 68.2      | ss_hot   | 55 min (own)     |
+| Phase margin, 3 pF (deg)                 | loop      | 66.9      | 61.7      | ss_hot   | 55 min (own)     |
 | Input noise at 100 kHz (nV/rtHz), .noise | noise     | 17.9      |           |          | 20 max (own), tt |
 | Active current against the budget (mA)   | active    | 1.94      |           |          | 2.0 max (own), tt |
 | GBW of lepif_opamp at 10 MHz (MHz)       | gbw       | 219       | 166       | ff_hot   | 220 min (plan)   |
 | Gain sigma, 40 seeds                     | dcgain    | 0.054     |           |          | 0.0666 max (own) |
-| Voltage on C1 at release (mV)            | wakeup    | 0.57      | 5.9       | ss_cold  | 10 max (own)     |
-| VOUT kick above VREF at release (mV)     | wakeup    | 130       | 251       | ss_cold  | 500 max (own)    |
-| Wake-up, 5 pF on IBIAS (us)              | wakeup    | 0.94      | 1.25      | ss_cold  | 2 max (own)      |
-| Follower error at RELB, 5 pF (mV)        | wakeup    | 1.6       | 1.7       | ss_hot   | 10 max (own)     |
-| VOUT inside its range, 5 pF (mV)         | wakeup    | 139       | 136       | ff_hot   | 0 min (own)      |
-| Wake-up from a bias 0.4 us late (us)     | wakeup    | 1.39      | 1.72      | ss_cold  | 2 max (own)      |
-| Follower error at RELB, bias 0.4 us late (mV) | wakeup | 1.8    | 2.5       | ff_hot   | 10 max (own)     |
-| Wake-up from a bias 2 us late (us)       | wakeup    | 1.39      | 1.72      | ss_cold  | 2 max (own)      |
-| Follower error at RELB, bias 2 us late (mV) | wakeup | 1.9      | 2.5       | ff_hot   | 10 max (own)     |
+| Voltage on C1 at release (mV)            | wakeup    | 0.54      | 6.0       | ss_cold  | 10 max (own)     |
+| VOUT kick above VREF at release (mV)     | wakeup    | 105       | 260       | ss_cold  | 500 max (own)    |
+| Wake-up, 5 pF on IBIAS (us)              | wakeup_line | 0.94    | 1.26      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, 5 pF (mV)        | wakeup_line | 1.9     | 1.9       | tt       | 10 max (own)     |
+| VOUT inside its range, 5 pF (mV)         | wakeup_line | 139     | 115       | ff_hot   | 0 min (own)      |
+| Wake-up from a bias 0.4 us late (us)     | wakeup    | 1.39      | 1.74      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, bias 0.4 us late (mV) | wakeup | 1.8    | 2.3       | ff_hot   | 10 max (own)     |
+| Wake-up from a bias 2 us late (us)       | wakeup    | 1.39      | 1.74      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, bias 2 us late (mV) | wakeup | 1.8      | 2.3       | ff_hot   | 10 max (own)     |
 | VOUT inside its range, late bias (mV)    | wakeup    | 139       | 136       | ff_hot   | 0 min (own)      |
 | Least saturation margin (mV), schematic  | opmargin  | 97        | 55        | ss_hot   | 50 min (own)     |
 | Open-loop DC gain of lepif_opamp (dB)    | gbw       | 90.4      | 87.0      | ff_hot   | 70 min (own)     |
 | Model's fitted DC gain, filter load (dB) | model     | 89.2      | 86.1      | ff_hot   | 70 min (own)     |
+| Trimmed f-3dB from 1.00 MHz at 27 C, 1.8 V (%) | trim | +0.82   | +0.82     | tt       | -2 to 2 (own)    |
+| The same code at the corner's condition (%) | trim   | +0.82     | -5.99     | ff_hot   | -7 to 7 (own)    |
+| Phase margin at code 0, 1 to 3 pF (deg)  | loop_codes | 69.3     | 64.5      | ff_cold  | 55 min (own)     |
+| Phase margin at code 63, 1 to 3 pF (deg) | loop_codes | 65.9     | 60.1      | ss_hot   | 55 min (own)     |
+| PSRR at 1 MHz, code 32 (dB)              | psrr      | 80.4      | 78.6      | ff_cold  | 70 min (own)     |
+| PSRR at 1 MHz, code 63 (dB)              | psrr      | 78.0      | 75.7      | ff_cold  | 70 min (own)     |
+| Powered-down current, codes 0 and 63 and TRIM at VDD / 2 (uA) | pdcurrent | | 0.99 | ff_hot | 1.2 max (own) |
+| Model f-3dB ratio at codes 0 and 63      | model     | 1.0014    | 1.0019    | ss_hot   | 0.97 to 1.03 (own) |
 
-The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.946 R1C1 at most). The
+The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.955 R1C1 at most). The
 wake-up rows with a late bias time the settling from the bias's arrival, with 5 pF on the bias line.
 The saturation margin needs device probes, which extraction renumbers, so `signoff run
 signoff/schematic.toml` takes it from the schematic, and its worst is given over all eleven corners
@@ -118,26 +127,37 @@ the bench's source and VREF feed made noiseless. The THD figure leaves out the r
 distortion, because the kit's ngspice model of res_high_po carries no voltage coefficient. The gbw
 bench's log lists the op-amp's poles and zeros.
 
+The trim bench finds the code at 27 C and 1.8 V with the corner's process and passives, aiming at
+1.004 MHz, and then holds that code at the corner's own temperature and supply. Codes 11, 28 and 54
+to 55 serve the high, typical and low passive sets. The datasheet's section 9 gives the code and both errors
+for every process and passive set, and the wake-up and f-3dB at the bank's ends, which are a choice
+of bandwidth and not held to the specification's rows (at code 0 the f-3dB ratio at ss_hot is 0.913).
+
 The crossings of the ranges (ss at 1.62 V with -40 C and low passives or 125 C and high passives, ff at
 1.62 V at -40 C and 125 C, tt with low and with high passives) are held to every row of the filter,
-the load-range margins and the wake-up rows by `signoff run signoff/crossings.toml`, again with the
-extracted op-amp. Every row is met there. The least phase margin, 62.1 degrees at ss, 1.62 V, -40 C
-with low passives, is held to its 57 degree budget, and 3 pF leaves 58.4 degrees there. `make
-crossings` writes the figures to `doc/crossings.rst`.
+the load-range margins, the wake-up rows, the trim rows and the margins at codes 0 and 63 by `signoff
+run signoff/crossings.toml`, again with the extracted op-amp. Every row is met there. The least phase
+margin, 62.6 degrees at ss, 1.62 V, -40 C with low passives, is held to its 57 degree budget, 3 pF
+leaves 59.0 degrees there, and code 63 with 3 pF 57.8 degrees. The trimmed corner held at the
+crossings' own conditions stays within -6.10 and +3.76 %. `make crossings` writes the figures to
+`doc/crossings.rst`.
 
 One budget of the plan is missed. The GBW is 166 MHz at ff_hot, 205 MHz at ss_hot and 217 to
 219 MHz at ss_cold and tt against the 220 MHz floor, which three recorded attempts could not reach
 without losing the phase margin at ff_cold (doc/notes/gbw_ff_hot.rst), while the f3db row that the
 floor protects is met at every corner and crossing. `signoff/pending` lists it as out of reach, so
-`signoff run signoff/lepif.toml` ends in SIGNOFF OPEN and nothing is signed off. The other three
-configurations end in SIGNOFF PASS. `signoff/pending` also lists the network's and the macro's
-layouts, which are not drawn yet.
+`signoff run signoff/lepif.toml` ends in SIGNOFF OPEN and nothing is signed off. Those three attempts
+were made on the previous first stage, and the review item F31 that asks for three on today's
+op-amp is listed in `signoff/pending` too. The other three configurations end in SIGNOFF PASS.
+`signoff/pending` also lists the network's and the macro's layouts, which are not drawn yet, and the
+review item F36 on the detector's drawn copies.
 
-Five planted faults, each a patch in `tests/faults/` that the faults check applies to a copy, are
+Six planted faults, each a patch in `tests/faults/` that the faults check applies to a copy, are
 caught: a short VCP diode (the model's fitted DC gain falls under 70 dB), a short nulling resistor
 (phase margin), the release timer drawn at L = 0.40 um and at L = 0.15 um (follower error at release
-with 5 pF on IBIAS), all in `signoff/lepif.toml`, and an input-pair gate on the wrong net in the
-layout script (LVS in `signoff/opamp.toml`).
+with 5 pF on IBIAS), the gate driver of bank bit 5 wired to VDD instead of the filtered rail (PSRR
+at code 32 falls to 53 to 57 dB), all in `signoff/lepif.toml`, and an input-pair gate on the wrong
+net in the layout script (LVS in `signoff/opamp.toml`).
 
 The plots below come from the same benches with the extracted op-amp (`make plots`).
 
@@ -179,8 +199,10 @@ The commands below serve everyday work.
 | `make model`     | Compiles `model/lepif_opamp.va` with OpenVAF into `build/model/lepif_opamp.osdi`      |
 | `make crossings` | Runs the crossings configuration and writes `doc/crossings.rst`                       |
 | `make plots`     | Renews the plots and the layout picture in `doc/`                                     |
-| `make datasheet` | Runs `signoff/lepif.toml`, the noise and PSRR benches, and writes the datasheet's tables |
-| `make pd-glitch`, `make supply-ramp` | Power-down records at the five corners, written to `doc/pd_records.rst` |
+| `make datasheet` | Runs `signoff/lepif.toml`, the active, noise and PSRR benches, and writes the datasheet's tables |
+| `make pd-glitch`, `make supply-ramp`, `make bias-ramp` | Power-down records at the five corners, written to `doc/pd_records.rst` |
+| `make follower-spread` | The follower's offset and transient parts over 40 seeds at ss_hot, in `doc/follower_records.rst` |
+| `make trim-records` | The bank's ends at the five corners and the off switches' offset, with the trim table, in `doc/datasheet_trim.rst` |
 | `make model-records` | Two-tone, wake-up and step records on the model at tt, in `doc/model_records.rst` |
 
 `python3 -m lepif.gmid lookup nfet_01v8_lvt 15 1.0 50u` reads a width from the tables while sizing,
@@ -204,20 +226,29 @@ number of equal fingers that the layout draws (`units N`), and `tests/test_sizin
 to the tables within 5 %. The tables are written by `python3 -m lepif.gmid` from ngspice sweeps of
 nfet_01v8, nfet_01v8_lvt and pfet_01v8 at tt and 27 C. Switches and logic are marked as such with their
 reason. The benches in `benches/` are plain ngspice decks around a shared fixture (50 Ohm source, 2 pF
-load, VREF and PD through 1 kOhm, IBIAS from a pfet_01v8 mirror), and `lepif/post.py` turns each run
-folder into figures with the measurements of `lepif/measure.py`. R1, R2 and C1 are read from the very
-instances of each run. The drawn blocks carry no wire-load estimates, since their extraction gives
+load, VREF, PD and TRIM<5:0> through 1 kOhm, IBIAS from a pfet_01v8 mirror), and `lepif/post.py`
+turns each run folder into figures with the measurements of `lepif/measure.py`. The fixture sets the
+trim code from one parameter, `code` (32 unless a bench alters it), and a deck moves to another code
+with `alterparam code` and `reset`. R1, R2 and C1 are read from the very instances of each run, C1 as
+Cfix and the bank units whose pins are high. The drawn blocks carry no wire-load estimates, since their extraction gives
 them.
 
 The Verilog-A model in `model/` is fitted at each corner by the command bench `model`
 (`lepif/model_bench.py`), which runs the decks of `benches/model/` on the extracted op-amp, fits the
 parameters with `lepif/fit.py`, and compares the filter's -3 dB frequency on the model and on the
-transistors. `tests/test_fit.py` checks the fit on synthetic responses with known poles, slopes,
-limits and delays.
+transistors at codes 32, 0 and 63. `tests/test_fit.py` checks the fit on synthetic responses with
+known poles, slopes, limits and delays.
+
+The trim search is the command bench `trim` (`lepif/trim_bench.py`). It moves the corner's process and
+passives to 27 C and 1.8 V, bisects the code on the filter's -3 dB frequency in six runs, checks the
+codes beside the one found, and runs the code found at the corner's own temperature and supply. Every
+run reads back its code, temperature and supply. `tests/test_trim.py` checks the search on synthetic
+responses.
 
 LEPIF holds no synthesisable logic. The power-down control is a transistor-level buffer, timer and
-switch driver, judged by the wakeup, pd_current, function and c1_release rows, so the sign-off's logic
-checks and an OpenROAD flow have nothing to run on.
+switch driver, judged by the wakeup, pd_current, function and c1_release rows, and the trim pins enter
+static NOR gates and drivers, judged by the trim, loop_codes, psrr and pd_current rows at their codes,
+so the sign-off's logic checks and an OpenROAD flow have nothing to run on.
 
 ## 6 Tools
 
