@@ -264,7 +264,8 @@ def ibias_ramp(t, vdd, pd, vout, vref, summing, relb, ibias):
 # Run folders
 # ------------------------------------------------------------------------------
 
-def waveforms(path):
+def recorded(path):
+    """The columns of a wrdata file and the name of its RELB column."""
     try:
         data = measure.read_wrdata(path)
     except measure.MeasureError as error:
@@ -272,7 +273,12 @@ def waveforms(path):
     relb = [name for name in RELB_NAMES if name in data]
     if not relb:
         raise RecordError(f"{path} holds no RELB column among {sorted(data)}")
-    names = {"t": "time", "pd": "v(pd)", "vout": "v(vout)", "summing": "v(sum)", "relb": relb[0]}
+    return data, relb[0]
+
+
+def waveforms(path):
+    data, relb = recorded(path)
+    names = {"t": "time", "pd": "v(pd)", "vout": "v(vout)", "summing": "v(sum)", "relb": relb}
     supply = [name for name in ("v(vdd)", "v(vdda)") if name in data]
     if len(supply) != 1:
         raise RecordError(f"{path} must hold exactly one of v(vdd) and v(vdda)")
@@ -337,15 +343,9 @@ def supply_ramp(folder):
 
 def bias_ramp(folder):
     path = folder / "bias_ramp.txt"
-    try:
-        data = measure.read_wrdata(path)
-    except measure.MeasureError as error:
-        raise RecordError(str(error)) from None
-    relb = [name for name in RELB_NAMES if name in data]
-    if not relb:
-        raise RecordError(f"{path} holds no RELB column among {sorted(data)}")
+    data, relb = recorded(path)
     names = {"t": "time", "vdd": "v(vdd)", "pd": "v(pd)", "vout": "v(vout)", "vref": "v(vref)",
-             "summing": "v(sum)", "relb": relb[0], "ibias": "i(vib)"}
+             "summing": "v(sum)", "relb": relb, "ibias": "i(vib)"}
     missing = [name for name in names.values() if name not in data]
     if missing:
         raise RecordError(f"{path} has no column {', '.join(missing)}")
