@@ -284,9 +284,11 @@ switches every bank unit on and the C1 switch then empties up to 22 pF (doc/note
 The rule follows the records as they stand, with no further margin.
 
 PD must be held high until VDD has reached 1.62 V. With PD high during VDD ramps of 10 us and 1 us,
-C1 stays shorted and the wake-up after release settles in 0.68 to 1.32 us. With PD low during a
-10 us ramp, RELB falls 1.6 to 2.8 us before VDD reaches 1.62 V, at 1.16 to 1.35 V, and opens the
-switch with 112 to 192 mV on C1. A 1 us ramp with PD low releases after VDD reaches 1.62 V.
+C1 stays shorted, the bank's rail VQ is tied to VDD, and the wake-up after release settles in 0.67
+to 1.33 us. With PD low during a 10 us ramp, RELB falls 1.6 to 2.8 us before VDD reaches 1.62 V, at
+1.16 to 1.35 V, and opens the switch with 112 to 192 mV on C1. With PD low, VQ also follows VDD only
+through its filter, so the settling after VDD reaches 1.62 V took 5.5 to 6.7 us at ss_hot and ff_hot,
+and at ff_cold the 1 us ramp had not settled by the end of its run.
 
 9 C1 trim
 =========
@@ -311,11 +313,11 @@ enters a NOR gate with PD, so in power-down no TRIM level draws supply current, 
 is switched on, so that the C1 switch empties them with C1. VQ is tied to VDD while PD is high.
 
 The TRIM pins are static CMOS inputs on VDD. They must be driven whenever VDD is up, and set before PD
-falls. A code changed while the filter is active moves charge onto C1, and the output then settles
-as after a step. An untrimmed part is tied to code 32.
+falls, because a code changed while the filter is active moves charge between the bank and C1, a
+case that was not run. An untrimmed part is tied to code 32.
 
 A part is trimmed once at test, at 27 C and 1.8 V. The test program measures the -3 dB frequency
-from VIN to VOUT (or times the step response) and bisects the code from the top bit down: it sets
+from VIN to VOUT and bisects the code from the top bit down: it sets
 the bit, keeps it while the corner stays above the aim, and then compares the codes on either side
 of the result. The corner falls as the code rises. The aim is 1.004 MHz rather than 1.00 MHz, because
 R1 in res_high_po rises with temperature and the MIM has no temperature term: a code trimmed at 27 C

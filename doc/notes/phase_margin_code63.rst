@@ -21,4 +21,6 @@ Rz went from 6 to 7 um of res_high_po (827 to 941 Ohm at tt), moving its zero do
 output pole. The same runs on the redrawn op-amp gave 58.0 degrees at code 63 and 62.8 degrees at code
 32 with 2 pF at ss_cold_low, 58.9 degrees at code 63 at ff_cold_lv, and 3 degrees more at every corner
 of lepif.toml. The step settled in 4.94 R1C1 at ss_hot as before, the GBW moved by less than 1 MHz, and
-`signoff run signoff/opamp.toml` passed with the cell's area unchanged.
+`signoff run signoff/opamp.toml` passed with the cell's area unchanged. With the switches then
+widened from 6 to 7 um units, so that their zero stays three times above the crossover with high
+passives too, `signoff run signoff/crossings.toml` gives 57.8 degrees at code 63 at ss_cold_low.

@@ -19,7 +19,8 @@ Fix
 ---
 Four pfet_01v8 of 0.42/16 um in series (2.2 MOhm at tt, 1.4 MOhm at ff, -40 C) and 3 pF of MIM move
 the pole near 20 kHz. The same run then gave 76.4 dB at code 63 and 79.1 dB at code 32 at worst, both
-at ff_cold.
+at ff_cold. With the switches widened from 6 to 7 um units for their zero (F41), the rows of
+`signoff run signoff/lepif.toml` read 75.7 and 78.6 dB, again at ff_cold.
 
 The larger rail then took 62 to 70 us to come within 1 % of VDD at ss, 1.62 V (lepif_trim alone in a
 one-off ngspice deck, VDD and PD ramped together over 10 us), which would have left the on switches
