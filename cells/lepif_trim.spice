@@ -9,7 +9,8 @@
 * The drivers and the tie gates' n-wells sit on VQ, a rail filtered from VDD
 * near 20 kHz, because a switch gate held at VDD couples supply ripple into
 * SUM. The drivers are static and draw no DC, so VQ sits at VDD. Every PMOS
-* has L of at least 1 um, since a 0.15 um PMOS leaks about 15 nA at ff_hot.
+* that is off in power-down has L of at least 1 um, since a 0.15 um PMOS
+* leaks about 15 nA at ff_hot.
 
 .subckt lepif_trim VDD VSS PD SUM OUT X0 X1 X2 X3 X4 X5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
