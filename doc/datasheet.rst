@@ -34,9 +34,10 @@ signoff/crossings.toml, with the op-amp extracted:
   1.86 us of the bias's arrival when IBIAS comes up to 2 us after PD falls
 * 1.94 mA active at tt, and at most 1 uA powered down
 * 1.62 to 1.98 V, -40 to 125 C
-* Corner within 2 % of 1.00 MHz after one trim at 27 C and 1.8 V, and within 7 % from -40 to 125 C
-  and 1.62 to 1.98 V, for every process and passive set
-* Phase margin, supply rejection and power-down current held at every trim code
+* Corner within 2 % of 1.00 MHz after one trim at 27 C and 1.8 V, and within 7 % at the corner's own
+  temperature and supply, at the five corners and six crossings
+* Phase margin held at codes 0, 32 and 63, supply rejection at codes 32 and 63, and power-down
+  current at codes 0 and 63 and with the TRIM pins at VDD / 2
 * Verilog-A model of the op-amp, fitted at each corner from the extracted layout
 
 2 Block diagram
@@ -308,7 +309,8 @@ every row of section 5 is held there.
 An on unit joins its top plate to SUM through an nfet_01v8_lvt switch of 2^i units of 7/0.15 um. An
 off unit's top plate is tied to VOUT by a transmission gate, so it holds no charge and never floats.
 The switch gates and the gates' n-wells run on VQ, a rail filtered from VDD by about 2.2 MOhm and
-3 pF, which keeps the supply rejection above 70 dB at 1 MHz at every code (section 5). Each TRIM pin
+3 pF, which keeps the supply rejection above 70 dB at 1 MHz at codes 32 and 63, the codes run
+(section 5). Each TRIM pin
 enters a NOR gate with PD, so in power-down no TRIM level draws supply current, and every bank unit
 is switched on, so that the C1 switch empties them with C1. VQ is tied to VDD while PD is high.
 

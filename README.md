@@ -21,10 +21,11 @@ with the follower within 3.2 mV of VREF (`make bias-ramp`, extracted op-amp, doc
 C1 is a fixed part Cfix and a six-bit binary bank of equal MIM units, set by six static pins
 TRIM<5:0>, so that C1 = Cfix + code x Cu with Cfix = 9.54 pF and Cu = 0.199 pF. Code 32 gives the
 specification's 15.9 pF, and every row of the specification is held there. Untrimmed, the corner runs
-from 0.70 MHz (ff_hot) to 1.31 MHz (ss, -40 C, low passives). A test program finds the code once, at
-27 C and 1.8 V, which brings the corner within 2 % of 1.00 MHz for every process and passive set, and
-the same code holds it within 7 % over -40 to 125 C and 1.62 to 1.98 V. The bank's switch drivers run
-on a rail filtered from VDD, so that the supply rejection holds at every code.
+from 0.70 MHz (ff, 125 C, high passives) to 1.32 MHz (ss, 1.62 V, -40 C, low passives) in the ac
+runs of lepif.toml and crossings.toml. A test program finds the code once, at 27 C and 1.8 V, which
+brings the corner within 2 % of 1.00 MHz, and the same code holds it within 7 % at the corner's own
+temperature and supply, at the five corners and six crossings run. The bank's switch drivers run on a
+rail filtered from VDD, so that the supply rejection holds at codes 32 and 63, the codes run.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics,
 noise, trim, power-down rules and the model's use.
@@ -130,7 +131,7 @@ bench's log lists the op-amp's poles and zeros.
 The trim bench finds the code at 27 C and 1.8 V with the corner's process and passives, aiming at
 1.004 MHz, and then holds that code at the corner's own temperature and supply. Codes 11, 28 and 54
 to 55 serve the high, typical and low passive sets. The datasheet's section 9 gives the code and both errors
-for every process and passive set, and the wake-up and f-3dB at the bank's ends, which are a choice
+for every process and passive set run, and the wake-up and f-3dB at the bank's ends, which are a choice
 of bandwidth and not held to the specification's rows (at code 0 the f-3dB ratio at ss_hot is 0.913).
 
 The crossings of the ranges (ss at 1.62 V with -40 C and low passives or 125 C and high passives, ff at
