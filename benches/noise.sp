@@ -20,34 +20,6 @@ XDUT   vdd 0 vin vout vref ibias pd trim0 trim1 trim2 trim3 trim4 trim5  lepif
 .control
 set wr_singlescale
 set wr_vecnames
-set r1 = "$&r1_ohm"
-set r2 = "$&r2_ohm"
-
-* thermal noise of the poly resistors at 10 kHz
-* Every res_high_po unit is a body and a head resistor. The sum of their
-* contributions, with RS and RREF, is compared with 4kT R1 + G^2 4kT (R2 +
-* 50) + N^2 4kT RREF, where G = R1/(R2 + 50) and N = 1 + G. At tt with the
-* extracted op-amp (signoff sim signoff/lepif.toml noise --corner tt), the
-* resistors give 59.79 nV/rtHz at VOUT against 59.83 by hand. The total of
-* 1227 nV/rtHz leaves 116 nV/rtHz at the op-amp's input. The schematic's
-* device list puts most of it in flicker noise of the OTA's NMOS mirror
-* (XM7, XM8).
-noise v(vout) vs dec 10 10k 20k 1
-setplot previous
-let kt = boltz * (@rs[temp] + 273.15)
-let gain = $r1 / ($r2 + 50)
-let hand = 4 * kt * ($r1 + gain^2 * ($r2 + 50) + (1 + gain)^2 * 1000)
-let sim = onoise_rs^2 + onoise_rref^2 + onoise_r.xdut.xnetwork.xr2.rbody^2 + onoise_r.xdut.xnetwork.xr2.rhead^2
-foreach unit a b c d e f g h i j
-  let sim = sim + onoise_r.xdut.xnetwork.xr1{$unit}.rbody^2 + onoise_r.xdut.xnetwork.xr1{$unit}.rhead^2
-end
-let resistor_noise_ratio = sim[0] / hand
-let vn_resistors_10k_nv = sqrt(sim[0]) * 1e9
-let vn_hand_10k_nv = sqrt(hand) * 1e9
-let vn_total_10k_nv = onoise_spectrum[0] * 1e9
-let vn_opamp_10k_nv = sqrt(onoise_spectrum[0]^2 - sim[0]) / (1 + gain) * 1e9
-let vn_ref_10k_nv = onoise_rref[0] * 1e9
-print resistor_noise_ratio vn_resistors_10k_nv vn_hand_10k_nv vn_total_10k_nv vn_opamp_10k_nv vn_ref_10k_nv
 
 * with the fixture's resistors
 * points 100 and 150 are 100 kHz and 1 MHz at 50 a decade from 1 kHz

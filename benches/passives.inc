@@ -1,45 +1,46 @@
 * ============================================================================
-* passives.inc  R1, R2 and C1 read from the very instances
+* passives.inc  R1, R2 and C1 measured at the macro's own nets
 * ============================================================================
-* Two DC points of VS give each resistor as voltage over its own body current,
-* at the corner, temperature and mismatch sample being run. The MIM model has
-* no temperature or voltage term, so C1 is the sum of Cfix's units and of the
-* bank units whose TRIM pin is high.
+* Device probes do not reach an extracted network, so the passives are taken
+* from node voltages and the current of VS, which flows through R2 and R1
+* alone at DC. Two DC points of VS give R2 and R1. One AC point at 200 kHz
+* gives C1 as the current that R2 and R1 leave to the SUM-OUT capacitance,
+* so C1 holds the on units and every extracted coupling between the two nets.
 
 .control
-save v(vin) v(xdut.sum) v(vout) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) @r.xdut.xnetwork.xr2.rbody[i] @r.xdut.xnetwork.xr1a.rbody[i]
+let acmag_vs = @vs[acmag]
+save v(vin) v(xdut.sum) v(vout) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vs)
 dc vs 0.78 0.82 0.04
-let i2 = @r.xdut.xnetwork.xr2.rbody[i]
-let i1 = @r.xdut.xnetwork.xr1a.rbody[i]
+let current = -i(vs)
 let v2 = v(vin) - v(xdut.sum)
 let v1 = v(xdut.sum) - v(vout)
-let r2_ohm = (v2[1] - v2[0]) / (i2[1] - i2[0])
-let r1_ohm = (v1[1] - v1[0]) / (i1[1] - i1[0])
+let r2_ohm = (v2[1] - v2[0]) / (current[1] - current[0])
+let r1_ohm = (v1[1] - v1[0]) / (current[1] - current[0])
 
-* Cfix
-let c1_f = 0
-let unit = 1
-while unit <= 48
-  let c1_f = c1_f + @c.xdut.xnetwork.xcf{$&unit}.c1[capacitance]
-  let unit = unit + 1
-end
-
-* bank units that are on
+* bank code from the pins
 let trim_code = 0
 let bit = 0
-let unit = 1
 while bit < 6
   let pin = v(trim{$&bit})
-  let level = pin[0]
   let half = v(vdd)[0] / 2
-  let on = level gt half
+  let on = pin[0] gt half
   let trim_code = trim_code + on * 2 ^ bit
-  while unit < 2 ^ (bit + 1)
-    let c1_f = c1_f + on * @c.xdut.xnetwork.xcb{$&unit}.c1[capacitance]
-    let unit = unit + 1
-  end
   let bit = bit + 1
 end
+
+* C1 at 200 kHz
+set r1_value = "$&r1_ohm"
+set r2_value = "$&r2_ohm"
+set code_value = "$&trim_code"
+alter @vs[acmag] = 1
+ac lin 1 200k 200k
+let r1_ohm = $r1_value
+let r2_ohm = $r2_value
+let trim_code = $code_value
+let across = v(vout) - v(xdut.sum)
+let feedback = -((v(vin) - v(xdut.sum)) / r2_ohm + across / r1_ohm)
+let c1_f = imag(feedback / across) / (2 * pi * 200e3)
+alter @vs[acmag] = acmag_vs
 
 let tau_ns = r1_ohm * c1_f * 1e9
 print r1_ohm r2_ohm c1_f tau_ns trim_code

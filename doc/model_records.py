@@ -365,10 +365,10 @@ def document(fit_figures, fit_error, results):
     result = results[("step",)]
     lines += [
         "VS steps by 84 mV, so VOUT moves between 0.4 and 1.2 V, rising at 4 us and falling at 12 us",
-        "with 8 us holds (benches/model/long_step.inc). R1 and R2 are read in the same run from two",
-        "DC points, and C1 is the sum of Cfix and the bank units that code 32 turns on. Settling is",
-        "to 1 % of the ideal step (lepif.measure.step_settling), and the ratio is the step over the",
-        "ideal step.",
+        "with 8 us holds (benches/model/long_step.inc). R1 and R2 are measured in the same run from",
+        "two DC points, and C1 from one AC point at 200 kHz as the capacitance between SUM and VOUT.",
+        "Settling is to 1 % of the ideal step (lepif.measure.step_settling), and the ratio is the",
+        "step over the ideal step.",
         "",
     ]
     if isinstance(result, Exception):

@@ -738,6 +738,22 @@ def mim(cell, x, y, w, l):
     return Passive(um(*top), um(*strip), um(*plate), um(*cap))
 
 
+def mim_unit(cell, x, y, w, l):
+    """sky130_fd_pr__cap_mim_m3_1 of w x l um on a met3 bottom plate that the
+    caller draws and shares between units: capm with its lower-left at (x, y)
+    um, via3 0.3 um inside it and a met4 top plate over the cuts. Keep the
+    plate 0.14 um around every capm, capm 0.84 um apart and unrelated met3
+    1.34 um off. Returns a Passive with a = top plate (met4), box = capm."""
+    W, L = nm(w), nm(l)
+    x0, y0 = nm(x), nm(y)
+    cap = _rect(cell, "capm", x0, y0, x0 + W, y0 + L)
+    cuts = _array(cell, "via3", cap, 200, 200, MIM_VIA, MIM_VIA)
+    if cuts is None:
+        raise ValueError(f"MIM {w} x {l} um is too small for a via3")
+    top = _rect(cell, "met4", *expand(cuts, 105))
+    return Passive(um(*top), None, um(*cap), um(*cap))
+
+
 # ----------------------------------------------------------------------------
 # Self-test cell
 # ----------------------------------------------------------------------------

@@ -230,8 +230,9 @@ reason. The benches in `benches/` are plain ngspice decks around a shared fixtur
 load, VREF, PD and TRIM<5:0> through 1 kOhm, IBIAS from a pfet_01v8 mirror), and `lepif/post.py`
 turns each run folder into figures with the measurements of `lepif/measure.py`. The fixture sets the
 trim code from one parameter, `code` (32 unless a bench alters it), and a deck moves to another code
-with `alterparam code` and `reset`. R1, R2 and C1 are read from the very instances of each run, C1 as
-Cfix and the bank units whose pins are high. The drawn blocks carry no wire-load estimates, since their extraction gives
+with `alterparam code` and `reset`. R1, R2 and C1 are measured in each run at the macro's nets
+(`benches/passives.inc`): R2 and R1 from two DC points of the source current, and C1 from one AC point
+at 200 kHz as the capacitance between SUM and VOUT, extracted couplings included. The drawn blocks carry no wire-load estimates, since their extraction gives
 them.
 
 The Verilog-A model in `model/` is fitted at each corner by the command bench `model`
