@@ -20,6 +20,7 @@ tables:
 
 layout:
 	$(PYTHON_EXE) layout/lepif_opamp.py
+	$(PYTHON_EXE) layout/lepif_network.py
 
 # ----------------------------------------------------------------------------
 # Verilog-A model

@@ -7,11 +7,13 @@
 * The units are 2.85 um wide, a width that the kit draws, and large enough
 * to hold the gain's spread over mismatch near 0.6 %.
 *
-* C1 is Cfix, 48 units of Cu, and a six-bit bank in which bit i holds 2^i
-* units on its own top-plate node x_i. Cu is 0.199 pF (9.82 um), so code 32
-* gives 80 units, 15.9 pF, and the range runs from 9.54 to 22.06 pF. Every
-* unit is equal, so the code's step scales with the corner as C1 does.
-* Bottom plates are on OUT.
+* C1 is Cfix, 44 units of Cu, and a six-bit bank in which bit i holds 2^i
+* units on its own top-plate node x_i. Cu is 0.199 pF (9.82 um) in the
+* model, and the extraction of the drawn array adds 9.8 fF between the
+* plates of every unit, so code 32 gives 76 units and 15.9 pF on the drawn
+* network (15.1 pF here). Every unit is equal, so the code's step scales
+* with the corner as C1 does. Bottom plates are on OUT; the extraction gives
+* the bottom-plate and wiring loads.
 
 .include lepif_trim.spice
 
@@ -32,7 +34,7 @@ XR1H  r1g   r1h   VSS   sky130_fd_pr__res_high_po  w=2.85 l=7.52
 XR1I  r1h   r1i   VSS   sky130_fd_pr__res_high_po  w=2.85 l=7.52
 XR1J  r1i   OUT   VSS   sky130_fd_pr__res_high_po  w=2.85 l=7.52
 
-* Cfix, 48 units
+* Cfix, 44 units
 XCF1  SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
 XCF2  SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
 XCF3  SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
@@ -77,10 +79,6 @@ XCF41 SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
 XCF42 SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
 XCF43 SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
 XCF44 SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
-XCF45 SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
-XCF46 SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
-XCF47 SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
-XCF48 SUM   OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
 
 * bit 0, 1 unit
 XCB1  x0    OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
@@ -159,21 +157,5 @@ XCB63 x5    OUT   sky130_fd_pr__cap_mim_m3_1  w=9.82 l=9.82
 
 * bank switches and drivers
 XTRIM VDD VSS PD SUM OUT x0 x1 x2 x3 x4 x5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5  lepif_trim
-
-* bottom plates, estimated
-* The MIM model has no bottom-plate term. The 111 units share one metal3
-* plate on OUT of about 134 x 112 um: 186 fF of area at 12.4 aF/um2 and
-* 20 fF of edge at 41 aF/um.
-CBP   OUT   VSS  206f
-
-* wire load estimates, until drawn
-CW1   SUM   VSS  40f
-CW2   OUT   VSS  40f
-CWX0  x0    VSS  10f
-CWX1  x1    VSS  10f
-CWX2  x2    VSS  10f
-CWX3  x3    VSS  10f
-CWX4  x4    VSS  10f
-CWX5  x5    VSS  10f
 
 .ends lepif_network
