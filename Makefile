@@ -92,7 +92,7 @@ datasheet: layout model
 	$(SIGNOFF) sim $(CONFIG) psrr --corner $(RECORD_CORNERS) -j 4 || status=1; \
 	$(PYTHON) doc/datasheet.py || status=1; exit $$status
 
-include mk/records.mk mk/model_records.mk mk/trim_records.mk
+include mk/records.mk mk/model_records.mk mk/trim_records.mk mk/detector_records.mk
 
 clean:
 	rm -rf build

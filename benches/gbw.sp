@@ -6,8 +6,7 @@ LEPIF gbw: open-loop gain-bandwidth of lepif_opamp alone
 * frequency of interest, so the op-amp runs open loop at its own operating
 * point. Both are testbench elements, outside the macro. LFB is 1 GH, so
 * that it neither loads VOUT nor feeds back at the 10 Hz point where the DC
-* gain is read. The log ends with the op-amp's poles and zeros from pz,
-* whose own poles near 0 Hz are LFB's.
+* gain is read.
 
 .include fixture.inc
 
@@ -30,9 +29,4 @@ let gbw_mhz = gain_10meg / vin_10meg * 10
 let dc_gain_db = db(gain[0])
 print gbw_mhz dc_gain_db
 wrdata gbw.txt gain
-
-* pole listing, in rad/s
-delete all
-pz inn 0 vout 0 vol pz
-print all
 .endc

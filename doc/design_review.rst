@@ -49,9 +49,9 @@ The findings are listed in the following table.
      - A PMOS mirror at L = 0.18 um gave a mirror pole near 1 GHz and 3.6 to 4.5 mV of offset.
      - Mirrors at L = 0.28 um with W L of about 4.9 um2 per 50 uA unit, Cc of 0.9 pF. The noise
        re-size (F27) made the PMOS mirrors 32/0.35 um at 100 uA and the NMOS mirror 32.6/4.0 um.
-     - Stretch row offset_sigma: 2.25 mV over 40 seeds. Row phase_margin. The gbw bench log lists the
-       op-amp's poles and zeros from pz, in MHz. It runs on the op-amp alone, because pz lists the
-       poles of every circuit in a deck, and the loop deck's closed filter would double them.
+     - Stretch row offset_sigma: 2.25 mV over 40 seeds. Row phase_margin. The gbw bench listed the
+       op-amp's poles and zeros from pz until the drawn detector copies left pz unconverged at ff_hot
+       for six minutes (doc/notes/gbw_pole_listing.rst); the listing is no longer run.
    * - F4
      - serious
      - With a noise gain of 10.5 a sample's offset can clip the 0.4 to 1.2 V step at 1.62 V, and a

@@ -38,7 +38,9 @@ BIAS_PITCH = 1.4       # port columns, so that 1 um pads keep 0.4 um apart
 BIAS_PAD = 1.0
 BIAS_SUPPLY = 2.0
 BIAS_CLEAR = 2.0       # met4 below the top edge
-BIAS_TRACKS = {"ts": 0, "tail": 2, "sb1": 3, "PBIAS": 4, "sb0": 5, "IBIAS": 6, "sb2": 7, "VCP": 8}
+BIAS_TRACKS = {"ts": 0, "sd": 1, "tail": 2, "sb1": 3, "PBIAS": 4, "sb0": 5, "IBIAS": 6, "sb2": 7, "VCP": 8,
+               "nd": 9}
+BIAS_RDY_TRACK = 2     # on the pfet rows
 
 
 def _bias_probe(devices, pattern=None, **options):
@@ -47,10 +49,13 @@ def _bias_probe(devices, pattern=None, **options):
     return mos(scratch.create_cell("probe"), 0, 0, devices, pattern, **options)
 
 
-def _bias_segments(cell, y, sequence):
-    """Segments of one array row, left to right, each in its own diffusion."""
+def _bias_segments(cell, y, sequence, centres=None):
+    """Segments of one array row, left to right, each in its own diffusion,
+    BIAS_BREAK apart or centred on the given x."""
     x, row = 0.0, []
-    for device, count in sequence:
+    for k, (device, count) in enumerate(sequence):
+        if centres:
+            x = snap(centres[k] - _bias_probe(device, "A" * count, dummies=1, whole=False).diff.width() / 2)
         segment = mos(cell, x, y, device, "A" * count, dummies=1, whole=False)
         row.append(segment)
         x = segment.diff.right + BIAS_BREAK
@@ -91,25 +96,36 @@ def draw_bias(layout):
     dev = read_spice("lepif_bias")
     ota = read_spice("lepif_ota")
     dev["XM0"], dev["XS0"] = ota["XM0"], ota["XS0"]
+    # The detector's copies of lepif_pdctl are drawn among the units they copy.
+    pdctl = read_spice("lepif_pdctl")
+    dev["XDP"], dev["XDN"] = pdctl["XDP"], pdctl["XDN"]
     bars = []
 
     # NBIAS array
     # The upper row is the lower one turned by 180 degrees, so every leg and
     # the tail share one centroid. Each run of a device is its own diffusion
-    # with a dummy at both ends, because neighbouring legs share no net.
-    tail, leg1, diode, leg2 = dev["XM0"], dev["XMB1"], dev["XMB0"], dev["XMB2"]
+    # with a dummy at both ends, because neighbouring legs share no net. The
+    # detector's sink XDN has an odd unit count: two units sit in the lower
+    # row beside the diode and one in the upper row, centred where the pair's
+    # mirror image falls.
+    tail, leg1, diode, leg2, sink = dev["XM0"], dev["XMB1"], dev["XMB0"], dev["XMB2"], dev["XDN"]
     for device in (tail, leg1, diode, leg2):
         if device.units % 2:
             raise ValueError(f"{device.name}: the NBIAS array needs an even unit count")
     ends, sides = tail.units // 2, leg1.units // 2
     lower = [(tail, ends - ends // 2), (leg1, sides - sides // 2), (diode, diode.units // 2),
-             (leg2, leg2.units // 2), (leg1, sides // 2), (tail, ends // 2)]
+             (sink, sink.units - sink.units // 2), (leg2, leg2.units // 2), (leg1, sides // 2),
+             (tail, ends // 2)]
     lower = [item for item in lower if item[1]]
     array = [_bias_segments(cell, 0.0, lower)]
+    width = array[0][-1].diff.right
+    upper = [(device, sink.units // 2 if device is sink else count) for device, count in lower[::-1]]
+    centres = [width - segment.diff.center().x for segment in array[0][::-1]]
     below = array[0][0].diff.bottom - min(row.box.bottom for row in array[0])
     strip_y = snap(max(row.box.top for row in array[0]) + 0.4)
     upper_y = snap(strip_y + 0.29 + 0.4 + below)
-    array.append(_bias_segments(cell, upper_y, lower[::-1]))
+    array.append(_bias_segments(cell, upper_y, [item for item in upper if item[1]],
+                                [x for x, item in zip(centres, upper) if item[1]]))
     array_right = max(row.box.right for row in array[1])
 
     # VCN diode with its footswitch, and the pfet rows
@@ -118,11 +134,13 @@ def draw_bias(layout):
     top_y = snap(max(row.box.top for row in array[1]) + 1.8)
     switch_n = mos(cell, 0, top_y, dev["XSN3"], gates={"XSN3": "bottom"})
     diode_n = mos(cell, snap(switch_n.box.right + 0.6), top_y, dev["XMN3"], dummies=1)
-    mirror, cascode = dev["XMP1"], dev["XMP3"]
+    # The detector's source XDP sits between the PBIAS leg's two halves, on
+    # their centroid, and XMP3 at the end beside its clamp.
+    mirror, cascode, source = dev["XMP1"], dev["XMP3"], dev["XDP"]
     x = snap(diode_n.box.right + 1.5)
     family = []
-    for device, count in ((mirror, mirror.units - mirror.units // 2), (cascode, cascode.units),
-                          (mirror, mirror.units // 2)):
+    for device, count in ((mirror, mirror.units - mirror.units // 2), (source, source.units),
+                          (mirror, mirror.units // 2), (cascode, cascode.units)):
         segment = mos(cell, x, top_y, device, "A" * count, dummies=1, whole=False)
         family.append(segment)
         x = segment.diff.right + BIAS_BREAK
@@ -135,8 +153,8 @@ def draw_bias(layout):
     nring = guard_ring(cell, um(*join(*(nmbox(row.box) for row in pfets))), "n")
 
     # footswitches under their own columns, tops aligned
-    columns = {"VCN": diode_n.stripes("VCN")[0].center().x,
-               "PBIAS": family[len(family) // 2].diff.center().x,
+    columns = {"VCN": diode_n.stripes("VCN")[0].center().x, "rdy": family[1].diff.center().x,
+               "PBIAS": family[2].diff.center().x,
                "PDB": clamps_p.diff.center().x, "VCP": diode_p.diff.center().x}
     columns["IBIAS"] = snap(nring.box.right + 1.0)
     columns["tail"] = columns["IBIAS"] + BIAS_PITCH
@@ -152,6 +170,8 @@ def draw_bias(layout):
     columns["ts"] = switches[0].diff.center().x
     columns["sb1"], columns["sb2"] = (switches[1].stripes(net)[0].center().x for net in ("sb1", "sb2"))
     columns["sb0"] = switches[2].stripes("sb0")[0].center().x
+    columns["nd"] = snap(switches[-1].box.right + 1.0)
+    columns["sd"] = columns["nd"] + BIAS_PITCH
 
     # decoupling MIM right of the transistors
     cap = dev["XCPB"]
@@ -204,6 +224,7 @@ def draw_bias(layout):
     bars.append(("VCN", strap(cell, [gate], gate.center().y)))
     bars.append(("PDB", strap(cell, switch_n.gate("PDB"), switch_n.gate("PDB")[0].center().y - 0.02)))
     bars.append(("PBIAS", strap(cell, _bias_stripes(family, "PBIAS") + clamps_p.stripes("PBIAS"), tracks[0])))
+    bars.append(("rdy", strap(cell, family[1].stripes("rdy"), tracks[BIAS_RDY_TRACK])))
     bars.append(("VCN", strap(cell, _bias_stripes(family, "VCN") + clamp_vcn.stripes("VCN"), tracks[1])))
     bars.append(("VCP", strap(cell, clamps_p.stripes("VCP") + diode_p.stripes("VCP"), tracks[1])))
     strap(cell, _bias_stripes(family, "VDD") + diode_p.stripes("VDD") + nring.sides[2:], tracks[4])
@@ -736,11 +757,13 @@ DETECTOR_LEVEL = 0.46     # pitch of the met2 levels (0.32 bar, 0.14 space)
 DETECTOR_REACH = 0.4      # row edge to the centre of its first level
 DETECTOR_BUS = 0.5        # met3 buses of the inner nets
 DETECTOR_BUS_GAP = 0.5
-DETECTOR_PORTS = ("VDD", "PDI", "PDB", "PBIAS", "IBIAS")
+DETECTOR_RAIL_CLEAR = 1.0  # least rise of the pfet rows' floor over the VSS rail
+DETECTOR_PORTS = ("VDD", "PDI", "PDB", "rdy", "nd", "sd")
 # Each row: devices, pattern, S/D nets on met2 levels below it, S/D nets on
 # straps inside its diffusion, and gate nets on levels above it.
+# The copies XDN and XDP are drawn in the bias block, among the units they
+# copy, and reach these rows through nd, sd and rdy.
 DETECTOR_NROWS = (
-    (("XDN",), None, (), ("nd", "sd"), ("IBIAS",)),
     (("XFN", "XFM"), "BA", ("nd", "sd"), (), ("fb",)),
     (("XRH",), None, ("VSS",), (), ("hold",)),
     (("XIN6", "XDS", "XDR", "XDA"), "ABBBBCD", ("nd", "rdy", "sd", "VSS", "hold"), (),
@@ -748,10 +771,9 @@ DETECTOR_NROWS = (
 )
 DETECTOR_PROWS = (
     (("XIP6",), None, ("hold", "VDD"), (), ("rdy",)),
-    (("XDP",), None, (), ("rdy", "VDD"), ("PBIAS",)),
     (("XFP",), None, ("VDD", "fb"), (), ("PDI",)),
 )
-DETECTOR_BUSES = ("VSS", "nd", "sd", "fb", "hold", "rdy", "IBIAS", "PDB", "PDI", "PBIAS", "VDD")
+DETECTOR_BUSES = ("VSS", "nd", "sd", "fb", "hold", "rdy", "PDB", "PDI", "VDD")
 
 
 def _detector_rows(cell, dev, x, y, specs, levels):
@@ -803,7 +825,8 @@ def _detector_rows(cell, dev, x, y, specs, levels):
 
 def draw_pdctl(layout):
     """The power-down control "lepif_pdctl": PD buffer, release timer and delay
-    capacitor, RELB chain, the C1 switch XSW and the bias-ready detector.
+    capacitor, RELB chain, the C1 switch XSW and the bias-ready detector less
+    its copies XDP and XDN, which draw_bias places.
     Returns (cell, ports), ports being met3 pads on the top edge by net."""
     cell = layout.create_cell("lepif_pdctl")
     dev = read_spice("lepif_pdctl")
@@ -868,6 +891,9 @@ def draw_pdctl(layout):
     left = snap(switch.box.right + DETECTOR_GAP)
     nrows, floor = _detector_rows(cell, dev, left + 0.2, PDCTL_RING + 0.29 + 0.8,
                                   DETECTOR_NROWS, levels)
+    # The n ring of the pfet rows keeps clear of the VSS rail, which runs up
+    # to the detector's left edge.
+    floor = max(floor, rail_y + DETECTOR_RAIL_CLEAR)
     prows, ceiling = _detector_rows(cell, dev, left + 0.2, floor + 2.0, DETECTOR_PROWS, levels)
     # The buses start clear of XRH's met3 pad on its way to met4.
     buses = {}
@@ -1011,7 +1037,9 @@ def draw_pdctl(layout):
 BLOCK_GAP = 3.0       # um between the outer boxes of two blocks
 CHANNEL_GAP = 3.0     # um from the highest block to the first met4 track
 TRACK_SPACE = 0.6
-TRACK_WIDTH = {"VDD": 3.0, "VSS": 3.0, "OUT": 2.0}
+TRACK_SIGNAL = 1.0
+# The detector's nodes carry a few uA, so their tracks are narrow.
+TRACK_WIDTH = {"VDD": 3.0, "VSS": 3.0, "OUT": 2.0, "nd": 0.5, "rdy": 0.5, "sd": 0.5}
 PORTS = ("VDD", "VSS", "INN", "INP", "OUT", "IBIAS", "PD")
 
 
@@ -1040,8 +1068,8 @@ def draw_opamp(layout):
     if missing:
         raise ValueError(f"ports without a pad: {', '.join(missing)}")
     y = nm(max(pad.top for boxes in pads.values() for pad in boxes) + CHANNEL_GAP) / 1000
-    for net in sorted(pads, key=lambda name: (name not in TRACK_WIDTH, name)):
-        width = TRACK_WIDTH.get(net, 1.0)
+    for net in sorted(pads, key=lambda name: (TRACK_WIDTH.get(name, TRACK_SIGNAL) <= TRACK_SIGNAL, name)):
+        width = TRACK_WIDTH.get(net, TRACK_SIGNAL)
         boxes = pads[net]
         track = db.DBox(min(pad.left for pad in boxes), y, max(pad.right for pad in boxes), y + width)
         rect(top, "met4", track)

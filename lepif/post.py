@@ -145,6 +145,33 @@ def wakeup_line(folder):
     emit("settle_line_us", settle * 1e6)
 
 
+# IREF after the detector bench's step, over its level before
+TRIP_STEP    = 0.75
+TRIP_DRIFT   = 0.05
+TRIP_MOMENTS = ("rise", "trip")
+
+
+def detector_trip(folder):
+    """The PBIAS leg's current where rdy rises and where hold falls, over its
+    settled current and over the IBIAS diode's current at that moment, each
+    read from its gate voltage. Over the 25 % step of IREF the log of each
+    current is taken as linear in its gate voltage."""
+    steps = {}
+    for net in ("pbias", "ibias"):
+        step = logged(folder, f"{net}_step_mv")
+        drift = logged(folder, f"{net}_drift_mv")
+        if step <= 0:
+            raise PostError(f"{net} moves by {step:g} mV over the IREF step, the wrong way or not at all")
+        if drift > TRIP_DRIFT * step:
+            raise PostError(f"{net} drifts by {drift:g} mV where it should have settled, "
+                            f"over {TRIP_DRIFT:.0%} of its {step:g} mV step")
+        steps[net] = step
+    for moment in TRIP_MOMENTS:
+        leg, diode = (TRIP_STEP ** (logged(folder, f"{net}_{moment}_mv") / steps[net]) for net in ("pbias", "ibias"))
+        emit(f"leg_at_{moment}", leg)
+        emit(f"ratio_at_{moment}", leg / diode)
+
+
 LOOP_LEVELS = ("low", "mid", "high")
 
 # file tag and figure tag of each load on VOUT; the fixture's 2 pF has none
@@ -234,32 +261,6 @@ def opmargin(folder):
     worst = min(margins, key=margins.get)
     print(f"note: least margin at {worst}, {len(margins)} devices")
     emit("sat_margin_mv", margins[worst] * 1e3)
-
-
-def roots(folder, kind):
-    """Poles or zeros that pz printed in run.log, as complex numbers in rad/s."""
-    path = folder / "run.log"
-    if not path.is_file():
-        raise PostError(f"{path} is missing")
-    found = []
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.startswith(f"{kind}("):
-            continue
-        match = re.fullmatch(rf"{kind}\(\d+\)\s*=\s*({NUMBER})\s*,\s*({NUMBER})", line.strip())
-        if not match:
-            raise PostError(f"{path}: cannot read {line!r}")
-        found.append(complex(float(match[1]), float(match[2])))
-    if not found:
-        raise PostError(f"{path} lists no {kind}")
-    return found
-
-
-def gbw(folder):
-    for kind in ("pole", "zero"):
-        listed = sorted((value for value in roots(folder, kind) if value != 0), key=abs)
-        hertz = ", ".join(f"{abs(value) / (2 * math.pi) / 1e6:.4g}" + ("" if value.imag == 0 else "c")
-                          for value in listed if value.imag >= 0)
-        print(f"note: {kind}s of lepif_opamp (MHz, c complex, LFB's at 0 left out): {hertz}")
 
 
 # ------------------------------------------------------------------------------
@@ -398,7 +399,8 @@ def noise(folder):
 
 
 BENCHES = {name: globals()[name] for name in
-           ("function", "dcgain", "ac", "step", "wakeup", "wakeup_line", "loop", "loop_codes", "thd", "opmargin", "gbw", "noise")}
+           ("function", "dcgain", "ac", "step", "wakeup", "wakeup_line", "detector_trip", "loop", "loop_codes", "thd",
+            "opmargin", "noise")}
 
 
 def run_bench(prog, benches, errors, argv=None):

@@ -678,33 +678,56 @@ def test_emit_rejects_non_finite(capsys, value):
 
 
 # ----------------------------------------------------------------------------
-# Pole listing
+# Detector trip
 # ----------------------------------------------------------------------------
 
-def pz_folder(folder, poles=(-6.28e4, -3.14e9), zeros=(-1.57e9,), extra=""):
-    lines = ["Note: No compatibility mode selected!", "No. of Data Rows : 1"]
-    lines += [f"pole({number}) = {value:.9e},0.0000000000e+00" for number, value in enumerate(poles, start=1)]
-    lines += [f"zero({number}) = {value:.9e},0.0000000000e+00" for number, value in enumerate(zeros, start=1)]
-    (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
+TRIP_LOG = {"rise_delay_ns": 450.0, "trip_delay_ns": 480.0,
+            "pbias_rise_mv": 33.0, "pbias_trip_mv": 16.5, "pbias_step_mv": 33.0, "pbias_drift_mv": 1e-4,
+            "ibias_rise_mv": 17.2, "ibias_trip_mv": 0.0, "ibias_step_mv": 17.2, "ibias_drift_mv": 1e-4}
+
+
+def trip_folder(folder, **values):
+    printed = "".join(f"{name} = {value:.6e}\n" for name, value in {**TRIP_LOG, **values}.items()
+                      if value is not None)
+    (folder / "run.log").write_text("\nCircuit: LEPIF detector_trip\n" + printed)
     return folder
 
 
-def test_pole_listing_in_hertz(tmp_path, capsys):
-    _, notes = figures_of(capsys, "gbw", pz_folder(tmp_path))
-    assert notes == ["note: poles of lepif_opamp (MHz, c complex, LFB's at 0 left out): 0.009995, 499.7",
-                     "note: zeros of lepif_opamp (MHz, c complex, LFB's at 0 left out): 249.9"]
+def test_trip_figures_of_each_moment(tmp_path, capsys):
+    figures, _ = figures_of(capsys, "detector_trip", trip_folder(tmp_path))
+    assert list(figures) == ["leg_at_rise", "ratio_at_rise", "leg_at_trip", "ratio_at_trip"]
+
+    # a whole step short on both nets at the rise, half the PBIAS step at the trip
+    assert figures["leg_at_rise"] == pytest.approx(0.75, rel=1e-6)
+    assert figures["ratio_at_rise"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["leg_at_trip"] == pytest.approx(math.sqrt(0.75), rel=1e-6)
+    assert figures["ratio_at_trip"] == pytest.approx(math.sqrt(0.75), rel=1e-6)
 
 
-def test_pole_listing_sorted_in_either_order(tmp_path, capsys):
-    _, notes = figures_of(capsys, "gbw", pz_folder(tmp_path, poles=(-3.14e9, -6.28e4)))
-    assert notes[0].endswith("0.009995, 499.7")
+def test_trip_ratio_against_a_diode_still_short(tmp_path, capsys):
+    folder = trip_folder(tmp_path, pbias_rise_mv=16.5, ibias_rise_mv=8.6)
+    figures, _ = figures_of(capsys, "detector_trip", folder)
+    assert figures["leg_at_rise"] == pytest.approx(math.sqrt(0.75), rel=1e-6)
+    assert figures["ratio_at_rise"] == pytest.approx(1.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("extra, zeros", [("pole(3) = -1.0e9;0\n", (-1.57e9,)), ("", ())],
-                         ids=["garbled", "no-zero"])
-def test_pole_listing_rejects(tmp_path, capsys, extra, zeros):
-    assert_fails(capsys, "gbw", pz_folder(tmp_path, zeros=zeros, extra=extra))
+def test_trip_after_an_overshoot(tmp_path, capsys):
+    figures, _ = figures_of(capsys, "detector_trip", trip_folder(tmp_path, pbias_trip_mv=-3.3))
+    assert figures["leg_at_trip"] == pytest.approx(0.75 ** -0.1, rel=1e-6)
 
+
+@pytest.mark.parametrize("values", [
+    {"pbias_step_mv": 0.0}, {"ibias_step_mv": -17.2}, {"pbias_drift_mv": 2.0}, {"ibias_drift_mv": 0.9},
+    {"pbias_trip_mv": None}, {"ibias_rise_mv": None}, {"ibias_step_mv": None}, {"pbias_drift_mv": None},
+], ids=["flat-pbias", "ibias-wrong-way", "pbias-unsettled", "ibias-unsettled", "no-trip", "no-rise", "no-step",
+        "no-drift"])
+def test_trip_rejects(tmp_path, capsys, values):
+    assert_fails(capsys, "detector_trip", trip_folder(tmp_path, **values))
+
+
+# ----------------------------------------------------------------------------
+# Pole listing
+# ----------------------------------------------------------------------------
 
 # ----------------------------------------------------------------------------
 # Noise contributors

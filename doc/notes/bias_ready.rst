@@ -6,12 +6,14 @@ Design
 The release delay of lepif_pdctl only starts once a bias-ready detector trips. Until then XRH holds
 the delay capacitor empty, so the whole delay of 85 to 290 ns, timed by the long PMOS XMD, follows
 the bias's arrival. The detector compares two currents at node rdy. XDP, one finger of the PBIAS
-leg's pfet (3.09/0.28), sources the current that the PBIAS leg carries per finger. XDN, three units of
-the NBIAS array (3 x 5.24/1.0), sinks 15 uA for the 20 uA that NBIAS asks of that finger. rdy
+leg's pfet (3.09/0.28), sources the current that the PBIAS leg carries per finger. XDN, three units
+of the NBIAS array (3 x 5.24/1.0), sinks 15 uA for the 20 uA that NBIAS asks of that finger. rdy
 therefore rises once the PBIAS leg, the slowest leg behind its 4 pF, carries 75 % of what the IBIAS
-diode asks of it. Both copies are drawn as the units they copy, so the ratio holds over corners.
-Both currents follow IBIAS, so the trip is a ratio and not a bias level. The release waits until the
-PBIAS leg has caught up with the IBIAS diode, whatever the bias level, and not for the full bias.
+diode asks of it. Both copies are drawn among the units they copy, with dummies, XDP between the two
+fingers of XMP1 and XDN in the NBIAS array beside XMB0 (doc/notes/opamp_layout_matching.rst), so the
+ratio holds over corners. Both currents follow IBIAS, so the trip is a ratio and not a bias level.
+The release waits until the PBIAS leg has caught up with the IBIAS diode, whatever the bias level,
+and not for the full bias.
 
 A floor is added to the sink. XFP, a pfet of 0.42/16 gated by PDI (the release timer four times
 longer), feeds the diode XFN, and XFM adds the same current to the sink (0.38 to 1.24 uA). Once rdy
@@ -62,16 +64,96 @@ late and 5 pF on the line.
 
 With a late bias the line is still charging when the detector trips, and the IBIAS diode carries 66
 to 94 % of its final current, so the PBIAS leg is compared with a ratio of a bias still rising. The
-op-amp then has the whole VDD-timed delay while the bias settles. On the extracted op-amp RELB starts
-to fall 422 to 683 ns after the bias arrives, the summing node is within 2.5 mV of VREF there, and
-VOUT settles within 1.62 us of the arrival (ss_cold).
+op-amp then has the whole VDD-timed delay while the bias settles. With the bias 0.4 us late, RELB
+starts to fall 639 ns after the bias arrives at tt and 801 ns at ss_cold, the summing node is within
+1.6 mV of VREF there, and VOUT settles within 1.76 us of the arrival (`signoff sim
+signoff/lepif.toml wakeup --corner tt,ss_cold`, extracted op-amp, lepif_network from its schematic).
 
 A bias that ramps up slowly is caught up with long before it is complete. In the record `make
 bias-ramp` (doc/pd_records.rst, extracted op-amp) IBIAS ramps from 0 to 10 uA over 10 us from PD's
 fall with 5 pF on the line. RELB falls at 28 to 33 % of the final bias over the five corners, and at
 tt hold falls 150 ns earlier, at 28 % (scratch copy of the deck with hold probed). The op-amp at that
 bias still holds the summing node within 3.2 mV of VREF where RELB starts to fall, C1 holds at most
-6.2 mV, and VOUT stays 136 mV or more inside its range.
+6.2 mV, and VOUT stays 136 mV or more inside its range. These figures come from the layout that
+drew XDP and XDN in the power-down block, and have not been run since the copies moved.
+
+Trip over mismatch
+------------------
+The bench detector_trip (`benches/detector_trip.sp`) releases PD with IBIAS 0.4 us late and 5 pF on
+the bias line, so that the PBIAS leg catches up with an IBIAS diode that has settled. Device probes
+do not reach the extracted op-amp, so each current is read from its gate voltage. Once the bias has
+settled, IREF steps down by 25 %, and the shift of V(PBIAS) or V(IBIAS) over that step scales its
+shortfall at two moments, where rdy rises through VDD / 8 and where hold falls. The log of each
+current is taken as linear in its gate voltage over the step. A scratch copy of the deck run on the
+schematic at tt with a device probe on XMP1 gave the leg 0.770 of its settled current where hold
+falls, and V(PBIAS) gave 0.765.
+
+The figures over 40 mismatch seeds at tt are given in the following table, from `make
+detector-trip` (mk/detector_records.mk), which runs `signoff sim build/detector_trip.toml
+detector_trip --corner tt -j 2` with rows of 40 samples, and the nominal run apart. Both lepif_opamp
+and lepif_network were extracted from their drawn layouts. Sigma is the sample standard deviation,
+and the seed of the least and the largest value is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Mean
+     - Sigma
+     - Least
+     - Largest
+   * - PBIAS leg over the IBIAS diode where rdy rises
+     - 0.799
+     - 0.787
+     - 0.039
+     - 0.708 (22)
+     - 0.850 (35)
+   * - PBIAS leg over its settled current where rdy rises
+     - 0.778
+     - 0.767
+     - 0.040
+     - 0.687 (22)
+     - 0.831 (35)
+   * - PBIAS leg over the IBIAS diode where hold falls
+     - 0.949
+     - 0.941
+     - 0.024
+     - 0.887 (22)
+     - 0.978 (27)
+   * - PBIAS leg over its settled current where hold falls
+     - 0.939
+     - 0.931
+     - 0.026
+     - 0.873 (22)
+     - 0.969 (27)
+   * - Bias arrival to the rise of rdy (ns)
+     - 462.8
+     - 463.3
+     - 15.7
+     - 433.3 (2)
+     - 498.6 (24)
+   * - Bias arrival to the fall of hold (ns)
+     - 487.5
+     - 487.8
+     - 18.3
+     - 454.0 (2)
+     - 527.6 (24)
+
+rdy leaves the floor where XDP overtakes the sink, at 0.79 of the diode's demand on average against
+the static trip of 0.758 in the first table, and every seed had done so by 0.85. The mean plus three
+sigma is 0.90, so the release does not wait for the full bias. hold falls 25 ns later on average,
+once rdy has swung to the inverter's threshold, and by then the PBIAS leg, which is still closing
+in, carries 0.94 of the diode's demand. Unlike the schematic runs of the first table, the PBIAS leg
+of the extracted op-amp starts to fall only as the line nears its settled level, and the diode is
+within 4 % of its settled current at both moments.
+
+The same deck on the layout that drew the copies in the power-down block gave 0.741 at the rise of
+rdy and 0.873 at the fall of hold, 13 ns apart (nominal, tt, the same drawn network). The move added
+55 to 64 fF of wiring to each of rdy, nd and sd and a dummy gate to rdy and nd, so rdy now swings in
+25 ns, and RELB starts to fall 14 ns later at tt in the wakeup bench's run with the bias 0.4 us
+late. The models' mismatch is random, so the centroid offsets of the drawn copies are not part of
+these figures.
 
 Attempts that failed
 --------------------

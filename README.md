@@ -125,8 +125,7 @@ signoff/schematic.toml` takes it from the schematic, and its worst is given over
 and crossings of that configuration. The open-loop DC gain is the own row of `signoff run
 signoff/opamp.toml`, on the extracted op-amp alone. The noise figure is an estimate from .noise with
 the bench's source and VREF feed made noiseless. The THD figure leaves out the resistors' own
-distortion, because the kit's ngspice model of res_high_po carries no voltage coefficient. The gbw
-bench's log lists the op-amp's poles and zeros.
+distortion, because the kit's ngspice model of res_high_po carries no voltage coefficient.
 
 The trim bench finds the code at 27 C and 1.8 V with the corner's process and passives, aiming at
 1.004 MHz, and then holds that code at the corner's own temperature and supply. Codes 11, 28 and 54
