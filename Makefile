@@ -65,10 +65,11 @@ signoff:
 	$(SIGNOFF) run signoff/lepif.toml -j 8 > $(SIGNOFF_LOGS)/lepif.log 2>&1 & lepif=$$!; \
 	( $(SIGNOFF) run signoff/crossings.toml -j 4 > $(SIGNOFF_LOGS)/crossings.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/crossings.rc; \
 	  $(SIGNOFF) run signoff/opamp.toml -j 4 > $(SIGNOFF_LOGS)/opamp.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/opamp.rc; \
+	  $(SIGNOFF) run signoff/network.toml -j 4 > $(SIGNOFF_LOGS)/network.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/network.rc; \
 	  $(SIGNOFF) run signoff/schematic.toml -j 4 > $(SIGNOFF_LOGS)/schematic.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/schematic.rc ) & others=$$!; \
 	wait $$lepif || status=1; wait $$others; \
-	for name in lepif crossings opamp schematic; do cat $(SIGNOFF_LOGS)/$$name.log; done; \
-	for name in crossings opamp schematic; do [ "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 ] || status=1; done; \
+	for name in lepif crossings opamp network schematic; do cat $(SIGNOFF_LOGS)/$$name.log; done; \
+	for name in crossings opamp network schematic; do [ "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 ] || status=1; done; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
