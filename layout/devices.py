@@ -439,7 +439,8 @@ def mos(cell, x, y, devices, pattern=None, gates=None, dummies=0, whole=True):
     stripe, so neighbours must share a net; orientation is chosen here.
     gates: {device name or letter: "top" or "bottom"} for the gate contact row;
     by default the first gate net goes on top, the second at the bottom.
-    dummies: fingers added at each end, gate and S/D tied to the end stripe's net,
+    dummies: fingers added at each end, or a (left, right) pair of counts, gate
+    and S/D tied to the end stripe's net,
     so LVS drops them (their gate row is the side the neighbour leaves free).
     Every S/D stripe gets licon, li1, mcon and a 0.26 um met1 stripe as tall as
     the diffusion; gates on one side with one net are joined by poly, li1 and a
@@ -481,8 +482,9 @@ def mos(cell, x, y, devices, pattern=None, gates=None, dummies=0, whole=True):
     flip = {"top": "bottom", "bottom": "top"}
     fingers = [_Finger(dev.g, nets[i], nets[i + 1], side_of[dev.name], letter=c)
                for i, (c, dev) in enumerate(zip(pattern, order))]
-    left = [_Finger(nets[0], nets[0], nets[0], flip[fingers[0].side], "left") for _ in range(dummies)]
-    right = [_Finger(nets[-1], nets[-1], nets[-1], flip[fingers[-1].side], "right") for _ in range(dummies)]
+    before, after = (dummies, dummies) if isinstance(dummies, int) else dummies
+    left = [_Finger(nets[0], nets[0], nets[0], flip[fingers[0].side], "left") for _ in range(before)]
+    right = [_Finger(nets[-1], nets[-1], nets[-1], flip[fingers[-1].side], "right") for _ in range(after)]
     fingers = left + fingers + right
     n = len(fingers)
 

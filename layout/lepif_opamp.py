@@ -139,9 +139,15 @@ def draw_bias(layout):
     mirror, cascode, source = dev["XMP1"], dev["XMP3"], dev["XDP"]
     x = snap(diode_n.box.right + 1.5)
     family = []
+    # XDP's dummy sits on its VDD side only: a dummy tied to rdy, the latch's
+    # high-impedance node, left the filter's operating point to ngspice's
+    # transient fallback at ff_cold (doc/notes/detector_dummy_rdy.rst).
     for device, count in ((mirror, mirror.units - mirror.units // 2), (source, source.units),
                           (mirror, mirror.units // 2), (cascode, cascode.units)):
-        segment = mos(cell, x, top_y, device, "A" * count, dummies=1, whole=False)
+        sides = (1, 0) if device is source else 1
+        segment = mos(cell, x, top_y, device, "A" * count, dummies=sides, whole=False)
+        if device is source and segment.sd[0].net != "VDD":
+            raise ValueError("XDP's dummy must sit on its VDD side")
         family.append(segment)
         x = segment.diff.right + BIAS_BREAK
     clamp_vcn = mos(cell, snap(x + 0.3), top_y, dev["XCN3"])

@@ -7,7 +7,8 @@ The bias-ready detector compares two copies (cells/lepif_pdctl.spice): XDP, one 
 the PBIAS leg, and XDN, three NBIAS units like those of the IBIAS diode XMB0. Both are drawn in the
 bias block of `layout/lepif_opamp.py`, among the devices they copy, while the netlist keeps them in
 lepif_pdctl. Every finger of the two rows below has its own diffusion with one dummy at each end,
-tied to the net of the stripe beside it, as the other fingers of those rows have.
+tied to the net of the stripe beside it, as the other fingers of those rows have, except that XDP has
+its dummy on its VDD side only (doc/notes/detector_dummy_rdy.rst).
 
 Their places are listed in the following table, with centroids from the drawn finger positions.
 
@@ -35,8 +36,8 @@ The split of two and one keeps the other devices' places unchanged. The upper un
 instead of 0.34 um. XMP3, which sets only the VCN leg's current, has moved from XMP1's centroid to
 4.68 um right of it, at the end of the row beside its clamp XCN3.
 
-The dummies at the drain ends of XDP and of XDN's upper unit put a dummy gate on rdy (pfet,
-3.09/0.28) and on nd (nfet, 5.24/1.0). rdy, nd and sd now run from the bias block to the power-down block on 0.5 um met4 tracks
+The dummy at the drain end of XDN's upper unit puts a dummy gate on nd (nfet, 5.24/1.0). XDP's
+drain end has no dummy, since one on rdy upset the filter's operating point. rdy, nd and sd now run from the bias block to the power-down block on 0.5 um met4 tracks
 of the top cell's channel. The extracted wiring capacitance of rdy, nd and sd is 62, 63 and 73 fF,
 against 8, 8 and 9 fF with the copies in the power-down block (`signoff sim signoff/lepif.toml
 wakeup`, extracted netlists before and after the move). doc/notes/bias_ready.rst gives the later
