@@ -6,8 +6,8 @@ LEPIF noise: output and input-referred noise of the filter
 * are the macro alone: the fixture's RS (50 Ohm) and RREF (1 kOhm on VREF)
 * are made noiseless for them. RREF is not negligible, because its noise
 * reaches VOUT through the noise gain of 10.5 and is about 1.1 times R2's
-* share. The *_fixture names keep both resistors noisy. Leave KLU unset,
-* because it breaks .noise.
+* share. The *_fixture names keep both resistors noisy. The control block
+* selects the sparse solver, because ngspice runs no .noise with KLU.
 
 .include fixture.inc
 .include passives.inc
@@ -18,6 +18,7 @@ VP     pdsrc  0      dc 0
 XDUT   vdd 0 vin vout vref ibias pd trim0 trim1 trim2 trim3 trim4 trim5  lepif
 
 .control
+option sparse
 set wr_singlescale
 set wr_vecnames
 

@@ -5,11 +5,21 @@
 import re
 import subprocess
 
-FAILURE = re.compile(r"(?i)\berror\b|failed|singular|timestep too small")
+FAILURE = re.compile(r"(?i)\berror\b|failed|singular|timestep too small|transient op started")
+
+# ngspice tries gmin stepping, then source stepping, for an operating point.
+# A step that fails is only a warning when a later one converges; the
+# transient fallback after them all gives no true operating point.
+STEP = re.compile(r"(?i)^warning: (dynamic|true|spice3) gmin stepping failed$|^warning: source stepping failed$")
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def failures(log):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in log.splitlines() if FAILURE.search(line) and not STEP.match(line.strip())]
 
 
 def simulate(folder, name, text, limit):
@@ -22,7 +32,7 @@ def simulate(folder, name, text, limit):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{name}: ngspice ran past {limit} s") from None
     log.write_text(done.stdout)
-    errors = [line for line in done.stdout.splitlines() if FAILURE.search(line)]
+    errors = failures(done.stdout)
     if done.returncode != 0 or errors:
         shown = errors[0] if errors else f"exit {done.returncode}"
         raise SpiceError(f"{name}: ngspice failed ({shown}), see {log}")

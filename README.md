@@ -19,8 +19,9 @@ With IBIAS ramping from 0 to 10 uA over 10 us after PD falls, C1 opens at 28 to 
 with the follower within 3.2 mV of VREF (`make bias-ramp`, extracted op-amp, doc/pd_records.rst).
 
 C1 is a fixed part Cfix and a six-bit binary bank of equal MIM units, set by six static pins
-TRIM<5:0>, so that C1 = Cfix + code x Cu with Cfix = 9.54 pF and Cu = 0.199 pF. Code 32 gives the
-specification's 15.9 pF, and every row of the specification is held there. Untrimmed, the corner runs
+TRIM<5:0>, so that C1 = Cfix + code x Cu with Cfix = 44 Cu = 9.21 pF and Cu = 0.209 pF on the
+extracted array (0.199 pF of MIM and 9.8 fF that the extraction adds beside each unit). Code 32 gives
+the specification's 15.9 pF, and every row of the specification is held there. Untrimmed, the corner runs
 from 0.70 MHz (ff, 125 C, high passives) to 1.32 MHz (ss, 1.62 V, -40 C, low passives) in the ac
 runs of lepif.toml and crossings.toml. A test program finds the code once, at 27 C and 1.8 V, which
 brings the corner within 2 % of 1.00 MHz, and the same code holds it within 7 % at the corner's own
@@ -32,8 +33,8 @@ noise, trim, power-down rules and the model's use.
 
 ## 1 Block diagram
 
-Every block inside lepif_opamp is drawn in one layout. lepif_network is not drawn yet, and the macro
-lepif places the two.
+lepif_opamp and lepif_network are drawn, each in its own layout, and every row runs on both
+extractions. The macro lepif, which places the two, is not drawn yet.
 
 ```
             +------------------------- lepif -----------------------------+
@@ -52,7 +53,7 @@ lepif places the two.
 ```
 
 Each block is one hand-written SPICE subcircuit a file in `cells/`, except lepif_network, whose
-regular netlist of 111 capacitor units is written by `cells/lepif_network.py` beside it. The blocks
+regular netlist of 107 capacitor units is written by `cells/lepif_network.py` beside it. The blocks
 are listed in the following table.
 
 | Cell            | Contents                                                                                   |
@@ -62,17 +63,15 @@ are listed in the following table.
 | lepif_stage2    | nfet_01v8 common source at 1.5 mA, pfet_01v8 load, Cc 0.9 pF (MIM) with Rz near 940 Ohm (res_high_po) |
 | lepif_pdctl     | PD buffer, bias-ready detector, release timer (pfet_01v8 0.42/4.0 into 0.45 pF), RELB driver, nfet_01v8_lvt C1 switch 64/0.15 |
 | lepif_opamp     | The four blocks above, the drawn unit                                                     |
-| lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as Cfix (48 units) and a six-bit bank (63 units) of cap_mim_m3_1 of 9.82 um, bottom plates on OUT, and lepif_trim |
+| lepif_network   | R2 and R1 as eleven equal res_high_po units of 2.85 x 7.52 um, C1 as Cfix (44 units) and a six-bit bank (63 units) of cap_mim_m3_1 of 9.82 um, bottom plates on OUT, and lepif_trim |
 | lepif_trim      | Six nfet_01v8_lvt bank switches (2^i units of 7/0.15), transmission gates that tie an off unit to OUT, NOR input gates with PD, long-channel drivers on the filtered rail VQ |
 | lepif           | lepif_opamp and lepif_network, the macro, with pins TRIM0 to TRIM5                          |
 
 ## 2 Results
 
 Every figure below comes from `signoff run signoff/lepif.toml` at the five corners of the
-specification, with lepif_opamp extracted from its layout and lepif_network simulated from its
-schematic, unless the table says otherwise. The network is not drawn, so the bottom-plate load of
-the C1 bank on VOUT (206 fF) and its wire loads are estimates in its schematic, and the command's own
-table says "met on the schematic" for these rows. Every row of the specification runs at code 32. The
+specification, with lepif_opamp and lepif_network both simulated from their extracted layouts,
+unless the table says otherwise. Every row of the specification runs at code 32. The
 tt column is the typical corner, and the last two columns give the worst value over the five corners
 and where it occurs.
 
@@ -148,18 +147,20 @@ without losing the phase margin at ff_cold (doc/notes/gbw_ff_hot.rst), while the
 floor protects is met at every corner and crossing. `signoff/pending` lists it as out of reach, so
 `signoff run signoff/lepif.toml` ends in SIGNOFF OPEN and nothing is signed off. Those three attempts
 were made on the previous first stage, and the review item F31 that asks for three on today's
-op-amp is listed in `signoff/pending` too. The other three configurations end in SIGNOFF PASS.
-`signoff/pending` also lists the network's and the macro's layouts, which are not drawn yet, and the
-review item F36 on the detector's drawn copies.
+op-amp is listed in `signoff/pending` too. The other four configurations end in SIGNOFF PASS.
+`signoff/pending` also lists the macro's layout, which is not drawn yet.
 
-Six planted faults, each a patch in `tests/faults/` that the faults check applies to a copy, are
+Seven planted faults, each a patch in `tests/faults/` that the faults check applies to a copy, are
 caught: a short VCP diode (the model's fitted DC gain falls under 70 dB), a short nulling resistor
 (phase margin), the release timer drawn at L = 0.40 um and at L = 0.15 um (follower error at release
-with 5 pF on IBIAS), the gate driver of bank bit 5 wired to VDD instead of the filtered rail (PSRR
-at code 32 falls to 53 to 57 dB), all in `signoff/lepif.toml`, and an input-pair gate on the wrong
-net in the layout script (LVS in `signoff/opamp.toml`).
+with 5 pF on IBIAS), the gate driver of bank bit 5 taking its source from VDD instead of the filtered
+rail, in the netlist and the drawing alike (PSRR at code 32 falls to 51.8 to 55.4 dB), all in
+`signoff/lepif.toml`, an input-pair gate on the wrong net in the op-amp's layout script (LVS in
+`signoff/opamp.toml`), and bit 4's row of the C1 array wired to bit 5's switch in the network's
+layout script (LVS in `signoff/network.toml`).
 
-The plots below come from the same benches with the extracted op-amp (`make plots`).
+The plots below come from the same benches with the extracted op-amp and the network from its
+schematic (`make plots`); they were made before the network was drawn and have not been renewed.
 
 ![Filter response](doc/ac_corners.png)
 ![Steps](doc/step_tt.png)
@@ -168,24 +169,39 @@ The plots below come from the same benches with the extracted op-amp (`make plot
 
 ## 3 Layout
 
-`layout/lepif_opamp.py`, a klayout.db script run by `make layout`, draws lepif_opamp into
-`build/gds/lepif_opamp.gds`. It reads every width, length and unit count from the SPICE lines of the
-four blocks, so that a re-size is a re-run. The blocks sit side by side under a channel of met4
-tracks, one a net, where every port is labelled. The bias block holds the NBIAS array (the reference
-diode, the bias legs and the OTA's tail, 54 units of 5.24/1.0 in two rows, the upper one the lower
-turned by 180 degrees) with dummies, its footswitches, the pfet legs and clamps in one n ring, and the
-44.7 um PBIAS capacitor beside them. In the OTA the NMOS 1:1 mirror is one row along the bottom,
-ABBAABBA with two dummies a side. Above it the input pair's common-centroid cross-quad (two rows of 16
-fingers) sits with dummies in its own guard ring, under the park switch and the NMOS cascodes, and
-beside them the PMOS cascodes and the 1:1 PMOS mirror share one n ring. The mirror row puts XM3 and
-XM4, and likewise XM5 and XM6, at mirrored places, with every device's centroid in the middle of the
-row. No dummy sits on d1, d2, n6 or OUT1. The bias-ready detector sits right of the C1 switch in the
-power-down block, its copies drawn as one PBIAS finger and three NBIAS units. The output stage's load is 75 units of the PBIAS leg's
-20 uA unit. The cell is 241.5 x 77.5 um, 18,719 um2. `signoff run signoff/opamp.toml` finds it clean
-in the kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), matches
-it to the schematic with Magic and netgen, and extracts it with capacitance only.
+Two klayout.db scripts run by `make layout` draw the leaf cells, `layout/lepif_opamp.py` into
+`build/gds/lepif_opamp.gds` and `layout/lepif_network.py` into `build/gds/lepif_network.gds`. The
+network's script places lepif_trim, which `layout/lepif_trim.py` draws. The scripts share the
+device, tap, via and wire helpers of `layout/devices.py` and read every width, length and unit count
+from the cells' SPICE lines, so that a re-size is a re-run.
+
+In lepif_opamp the blocks sit side by side under a channel of met4 tracks, one a net, where every
+port is labelled. The bias block holds the NBIAS array (the reference diode, the bias legs, the OTA's
+tail and the detector's sink XDN, 57 units of 5.24/1.0 in two rows, the upper one the lower turned by
+180 degrees) with dummies, its footswitches, the pfet legs with the detector's source XDP between
+XMP1's two halves, the clamps in one n ring, and the 44.7 um PBIAS capacitor beside them. In the OTA
+the NMOS 1:1 mirror is one row along the bottom, ABBAABBA with two dummies a side. Above it the input
+pair's common-centroid cross-quad (two rows of 16 fingers) sits with dummies in its own guard ring,
+under the park switch and the NMOS cascodes, and beside them the PMOS cascodes and the 1:1 PMOS mirror
+share one n ring. The mirror row puts XM3 and XM4, and likewise XM5 and XM6, at mirrored places, with
+every device's centroid in the middle of the row. No dummy sits on d1, d2, n6, OUT1 or rdy. The cell
+is 247.3 x 80.8 um, 19,984 um2.
+
+In lepif_network R2 sits in the middle of one row of eleven equal res_high_po units with a dummy at
+each end, in a p-tap guard ring, R1's links join neighbouring heads on met1, and the link across R2
+runs on met2. C1 is one array of 7 x 16 MIM places on one met3 bottom plate on OUT: three rows of
+Cfix, two of bit 5, one of bit 4 and one of bits 0 to 3, with five dummy units. Units of one net join
+on met4, and SUM drops from R2 onto its rows. lepif_trim is a 41 x 82 um column west of the array, its
+switches facing the rows and its 3 pF quiet-rail capacitor above its logic, joined to the array by a
+met3 channel with a track a net. The cell is 231.9 x 100.8 um, 23,370 um2. The extracted capacitance
+on SUM and VOUT is given in the datasheet's section 11.
+
+`signoff run signoff/opamp.toml` and `signoff run signoff/network.toml` find the cells clean in the
+kit's KLayout deck and in Magic's full rules (antenna and density rules are not run), match them to
+their schematics with Magic and netgen, and extract them with capacitance only.
 
 ![Layout of lepif_opamp](doc/layout.png)
+![Layout of lepif_network](doc/layout_network.png)
 
 ## 4 Use
 
@@ -195,7 +211,7 @@ The commands below serve everyday work.
 |------------------|---------------------------------------------------------------------------------------|
 | `make`           | Builds the gm/Id tables and the layout, and runs the function bench at the typical corner |
 | `make test`      | Builds the tables and the layout, runs pytest, prints `signoff/pending` and runs `signoff run` on every configuration |
-| `make layout`    | Writes `build/gds/lepif_opamp.gds`                                                    |
+| `make layout`    | Writes `build/gds/lepif_opamp.gds` and `build/gds/lepif_network.gds`                  |
 | `make model`     | Compiles `model/lepif_opamp.va` with OpenVAF into `build/model/lepif_opamp.osdi`      |
 | `make crossings` | Runs the crossings configuration and writes `doc/crossings.rst`                       |
 | `make plots`     | Renews the plots and the layout picture in `doc/`                                     |
@@ -212,9 +228,10 @@ The sign-off configurations are listed in the following table.
 
 | Configuration            | Kind   | Holds                                                                 |
 |--------------------------|--------|-----------------------------------------------------------------------|
-| `signoff/lepif.toml`     | models | Every locked row and the own rows, with lepif_opamp extracted          |
+| `signoff/lepif.toml`     | models | Every locked row and the own rows, with both cells extracted          |
 | `signoff/opamp.toml`     | analog | DRC, LVS and extraction of lepif_opamp, and its open-loop DC gain       |
-| `signoff/crossings.toml` | models | The rows of the filter at the six crossings, with lepif_opamp extracted |
+| `signoff/network.toml`   | analog | DRC, LVS and extraction of lepif_network, and its R1/R2 ratio           |
+| `signoff/crossings.toml` | models | The rows of the filter at the six crossings, with both cells extracted |
 | `signoff/schematic.toml` | models | The saturation margin, which needs device probes, on the schematic      |
 
 `signoff/benches.toml` holds the cells and benches that the three models configurations share.
@@ -231,11 +248,11 @@ turns each run folder into figures with the measurements of `lepif/measure.py`. 
 trim code from one parameter, `code` (32 unless a bench alters it), and a deck moves to another code
 with `alterparam code` and `reset`. R1, R2 and C1 are measured in each run at the macro's nets
 (`benches/passives.inc`): R2 and R1 from two DC points of the source current, and C1 from one AC point
-at 200 kHz as the capacitance between SUM and VOUT, extracted couplings included. The drawn blocks carry no wire-load estimates, since their extraction gives
-them.
+at 200 kHz as the capacitance between SUM and VOUT, extracted couplings included. The schematics
+carry no wire-load estimates, since the extraction of the drawn cells gives them.
 
 The Verilog-A model in `model/` is fitted at each corner by the command bench `model`
-(`lepif/model_bench.py`), which runs the decks of `benches/model/` on the extracted op-amp, fits the
+(`lepif/model_bench.py`), which runs the decks of `benches/model/` on the extracted cells, fits the
 parameters with `lepif/fit.py`, and compares the filter's -3 dB frequency on the model and on the
 transistors at codes 32, 0 and 63. `tests/test_fit.py` checks the fit on synthetic responses with
 known poles, slopes, limits and delays.
