@@ -57,16 +57,19 @@ pending:
 # Every configuration runs, and the first failure is reported at the end.
 # lepif.toml and crossings.toml run side by side, because the faults of
 # lepif.toml rerun their benches one corner after another and leave cores
-# free. Each run's output is printed whole once all have ended.
+# free. The others yield the cores to lepif.toml, whose faults come last and
+# set the run's length. Each run's output is printed whole once all have
+# ended.
 SIGNOFF_LOGS := build/signoff-logs
+NICE         := nice -n 10
 
 signoff:
 	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*.rc; status=0; \
 	$(SIGNOFF) run signoff/lepif.toml -j 8 > $(SIGNOFF_LOGS)/lepif.log 2>&1 & lepif=$$!; \
-	( $(SIGNOFF) run signoff/crossings.toml -j 4 > $(SIGNOFF_LOGS)/crossings.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/crossings.rc; \
-	  $(SIGNOFF) run signoff/opamp.toml -j 4 > $(SIGNOFF_LOGS)/opamp.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/opamp.rc; \
-	  $(SIGNOFF) run signoff/network.toml -j 4 > $(SIGNOFF_LOGS)/network.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/network.rc; \
-	  $(SIGNOFF) run signoff/schematic.toml -j 4 > $(SIGNOFF_LOGS)/schematic.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/schematic.rc ) & others=$$!; \
+	( $(NICE) $(SIGNOFF) run signoff/crossings.toml -j 4 > $(SIGNOFF_LOGS)/crossings.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/crossings.rc; \
+	  $(NICE) $(SIGNOFF) run signoff/opamp.toml -j 4 > $(SIGNOFF_LOGS)/opamp.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/opamp.rc; \
+	  $(NICE) $(SIGNOFF) run signoff/network.toml -j 4 > $(SIGNOFF_LOGS)/network.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/network.rc; \
+	  $(NICE) $(SIGNOFF) run signoff/schematic.toml -j 4 > $(SIGNOFF_LOGS)/schematic.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/schematic.rc ) & others=$$!; \
 	wait $$lepif || status=1; wait $$others; \
 	for name in lepif crossings opamp network schematic; do cat $(SIGNOFF_LOGS)/$$name.log; done; \
 	for name in crossings opamp network schematic; do [ "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 ] || status=1; done; \

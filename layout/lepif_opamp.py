@@ -49,14 +49,16 @@ def _bias_probe(devices, pattern=None, **options):
     return mos(scratch.create_cell("probe"), 0, 0, devices, pattern, **options)
 
 
-def _bias_segments(cell, y, sequence, centres=None):
+def _bias_segments(cell, y, sequence, centres=None, bare=()):
     """Segments of one array row, left to right, each in its own diffusion,
-    BIAS_BREAK apart or centred on the given x."""
+    BIAS_BREAK apart or centred on the given x. Devices named in bare get no
+    dummies."""
     x, row = 0.0, []
     for k, (device, count) in enumerate(sequence):
+        dummies = 0 if device.name in bare else 1
         if centres:
-            x = snap(centres[k] - _bias_probe(device, "A" * count, dummies=1, whole=False).diff.width() / 2)
-        segment = mos(cell, x, y, device, "A" * count, dummies=1, whole=False)
+            x = snap(centres[k] - _bias_probe(device, "A" * count, dummies=dummies, whole=False).diff.width() / 2)
+        segment = mos(cell, x, y, device, "A" * count, dummies=dummies, whole=False)
         row.append(segment)
         x = segment.diff.right + BIAS_BREAK
     # Cover the breaks with one nsdm box, because they are narrower than the nsdm spacing.
@@ -117,7 +119,11 @@ def draw_bias(layout):
              (sink, sink.units - sink.units // 2), (leg2, leg2.units // 2), (leg1, sides // 2),
              (tail, ends // 2)]
     lower = [item for item in lower if item[1]]
-    array = [_bias_segments(cell, 0.0, lower)]
+    # XDN has no dummies of its own: one on nd or sd, nodes of the detector
+    # that only its microamps define, left the filter's operating point to
+    # ngspice's transient fallback (doc/notes/detector_dummy_rdy.rst). Its
+    # neighbours' dummies face its ends across the breaks.
+    array = [_bias_segments(cell, 0.0, lower, bare=(sink.name,))]
     width = array[0][-1].diff.right
     upper = [(device, sink.units // 2 if device is sink else count) for device, count in lower[::-1]]
     centres = [width - segment.diff.center().x for segment in array[0][::-1]]
@@ -125,7 +131,7 @@ def draw_bias(layout):
     strip_y = snap(max(row.box.top for row in array[0]) + 0.4)
     upper_y = snap(strip_y + 0.29 + 0.4 + below)
     array.append(_bias_segments(cell, upper_y, [item for item in upper if item[1]],
-                                [x for x, item in zip(centres, upper) if item[1]]))
+                                [x for x, item in zip(centres, upper) if item[1]], bare=(sink.name,)))
     array_right = max(row.box.right for row in array[1])
 
     # VCN diode with its footswitch, and the pfet rows
