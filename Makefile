@@ -66,7 +66,7 @@ NICE         := nice -n 10
 signoff:
 	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*.rc; status=0; \
 	$(SIGNOFF) run signoff/lepif.toml -j 8 > $(SIGNOFF_LOGS)/lepif.log 2>&1 & lepif=$$!; \
-	( $(NICE) $(SIGNOFF) run signoff/crossings.toml -j 4 > $(SIGNOFF_LOGS)/crossings.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/crossings.rc; \
+	( $(NICE) $(SIGNOFF) run signoff/crossings.toml -j 8 > $(SIGNOFF_LOGS)/crossings.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/crossings.rc; \
 	  $(NICE) $(SIGNOFF) run signoff/opamp.toml -j 4 > $(SIGNOFF_LOGS)/opamp.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/opamp.rc; \
 	  $(NICE) $(SIGNOFF) run signoff/network.toml -j 4 > $(SIGNOFF_LOGS)/network.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/network.rc; \
 	  $(NICE) $(SIGNOFF) run signoff/schematic.toml -j 4 > $(SIGNOFF_LOGS)/schematic.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/schematic.rc ) & others=$$!; \

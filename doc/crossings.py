@@ -63,9 +63,9 @@ def netlists(path):
     drawn = sorted(Path(name).stem for name in report["inputs"] if name.endswith(".gds"))
     parts = []
     if drawn:
-        parts.append(f"{', '.join(drawn)} from its extracted layout")
+        parts.append(f"{' and '.join(drawn)} from " + ("their extracted layouts" if len(drawn) > 1 else "its extracted layout"))
     if spice:
-        parts.append(f"{', '.join(spice)} from its SPICE netlist")
+        parts.append(f"{' and '.join(spice)} from " + ("their SPICE netlists" if len(spice) > 1 else "its SPICE netlist"))
     if not parts:
         raise SystemExit(f"{path} names no netlist")
     return " and ".join(parts)

@@ -111,7 +111,7 @@ def active_lines(currents):
     greatest = max(CORNERS, key=lambda corner: currents[corner])
     side = "above" if currents[greatest] > ACTIVE_BUDGET else "within"
     text = (f"The active current I(VDD) + I(IBIAS) at each corner comes from `{ACTIVE_RUN}`, with lepif_opamp "
-            "extracted and lepif_network from its schematic, VIN at VREF and the filter idle. The greatest is "
+            "and lepif_network extracted, VIN at VREF and the filter idle. The greatest is "
             f"{currents[greatest]:.3f} mA at {greatest}, {side} the {ACTIVE_BUDGET:.1f} mA budget.")
     lines = [*textwrap.wrap(text, 100, break_on_hyphens=False), "", "The active current is given in the following table.", ""]
     return lines + corner_table([("idd_ma", "Active current I(VDD) + I(IBIAS)", "mA")],

@@ -23,7 +23,7 @@ bias-ready detector sees the PBIAS leg catch up with the IBIAS diode, whatever t
 filter starts from VREF with C1 empty, also when the bias arrives after PD falls.
 
 The features below are figures of `signoff run` on signoff/lepif.toml and
-signoff/crossings.toml, with the op-amp extracted:
+signoff/crossings.toml, with the op-amp and the network extracted:
 
 * Gain of 9.52 (19.6 dB) within 1 % of R1/(R2 + 50 Ohm) at every corner
 * -3 dB frequency within 8 % of 1/(2 pi R1 C1) at every corner
@@ -78,7 +78,7 @@ The blocks are listed in the following table.
    * - lepif_pdctl
      - PD buffer, bias-ready detector, release timer, RELB driver, nfet_01v8_lvt C1 switch of 64/0.15 um
    * - lepif_network
-     - R2 and R1 as eleven res_high_po units of 2.85 x 7.52 um, C1 as Cfix (48 MIM units) and a
+     - R2 and R1 as eleven res_high_po units of 2.85 x 7.52 um, C1 as Cfix (44 MIM units) and a
        six-bit bank (63 units), and lepif_trim
    * - lepif_trim
      - Six nfet_01v8_lvt bank switches, transmission gates that tie an off unit to VOUT, NOR input
@@ -188,16 +188,12 @@ doc/crossings.rst.
 ============================
 
 The rows of the specification and the project's own rows are given in the following table. Every
-figure comes from `signoff run signoff/lepif.toml`, with lepif_opamp simulated from its extracted
-layout and lepif_network from its schematic, whose bottom-plate and wire loads are estimated. The
-specification's rows run at code 32, and the own rows of the trim hold the trimmed corner, the phase
+figure comes from `signoff run signoff/lepif.toml`, with lepif_opamp and lepif_network both
+simulated from their extracted layouts. The specification's rows run at code 32, and the own rows of the trim hold the trimmed corner, the phase
 margin at codes 0 and 63, the supply rejection at codes 32 and 63 and the powered-down current at
 codes 0 and 63 and with every TRIM pin at VDD / 2.
 
 .. include:: datasheet_electrical.rst
-
-The command labels these rows "met on the schematic", because lepif_network is still simulated from
-its schematic. Every op-amp figure in the table comes from its extracted layout.
 
 The gbw row is the plan's budget for the op-amp alone. It is missed at ff_hot, ss_hot, ss_cold and
 tt after three recorded attempts (doc/notes/gbw_ff_hot.rst, gbw_attempt_2.rst and gbw_attempt_3.rst)
@@ -217,7 +213,9 @@ budget are typical-corner figures. The figures below give it at every corner.
 6 Typical characteristics
 =========================
 
-The curves below come from `make plots`, which runs the benches on the extracted op-amp.
+The curves below come from `make plots`, which runs the benches on the extracted op-amp with the
+network from its schematic. They were made before the network was drawn and have not been renewed
+since.
 
 .. figure:: ac_corners.png
 
@@ -245,9 +243,10 @@ The op-amp's flicker noise still dominates at 100 kHz. The OTA runs its pair at 
 0.67, and its NMOS mirror runs at L = 4 um, where this kit's flicker noise is about 0.28 of that at
 L = 1 um. The five largest contributors at 100 kHz, from the noise bench on the schematic at tt
 (`signoff sim signoff/schematic.toml noise --corner tt`, because extraction renumbers the devices), are
-given in the second table. The resistor noise in the same run agrees with 4kT R1 + G^2 4kT (R2 + 50) + (1 + G)^2 4kT 1k,
-with G = R1/(R2 + 50), within 0.2 % at every corner, so the poly resistors are noisy as they should
-be. PSRR is the gain from VS to VOUT over the gain from VDD to VOUT at the same frequency, with the
+given in the second table. While the network was simulated from its schematic, the noise bench
+compared the resistors' noise with 4kT R1 + G^2 4kT (R2 + 50) + (1 + G)^2 4kT 1k, with
+G = R1/(R2 + 50), and found it within 0.2 % at every corner. The extracted network renumbers its
+resistors, so that comparison is no longer run. PSRR is the gain from VS to VOUT over the gain from VDD to VOUT at the same frequency, with the
 IBIAS mirror on its own quiet supply.
 
 8 Power-down and wake-up
@@ -260,21 +259,21 @@ holds the delay capacitor empty until one finger of the PBIAS leg sources more t
 the NBIAS array sink (75 % of the leg's current, 0.73 to 0.78 over the corners, measured on the schematic before the
 OTA's noise re-size, doc/notes/bias_ready.rst).
 A PMOS of 0.42/4.0 um held on by the buffered PD then charges 0.45 pF to an inverter threshold, and
-RELB opens the C1 switch. The release delay is 162 ns at tt and 87 to 297 ns over the five corners
-(wakeup bench, `release_delay_ns`), and the filter then settles as a first-order step. The wake-up
+RELB opens the C1 switch. The release delay is 163 ns at tt and 88 to 303 ns over the five corners
+(wakeup bench, `release_delay_ns`, both cells extracted), and the filter then settles as a first-order step. The wake-up
 rows hold with the bare IBIAS pin, with 5 pF on the bias line, and with the bias arriving 0.4 us and
 2 us after PD falls with 5 pF on its line, when the settling is timed from the bias's arrival. The
 detector draws no current in power-down, and 0.4 to 1.2 uA once it has tripped.
 
 Both currents of the detector follow IBIAS, so the release waits until the PBIAS leg has caught up
 with the IBIAS diode, whatever the bias level, and not for the full bias. The record `make bias-ramp`
-(extracted op-amp, doc/pd_records.rst) ramps IBIAS from 0 to 10 uA over 10 us from PD's fall, with
+(extracted op-amp before the detector's copies moved, network from its schematic, doc/pd_records.rst) ramps IBIAS from 0 to 10 uA over 10 us from PD's fall, with
 5 pF on the bias line. RELB fell 2.8 to 3.3 us after PD, at 28 to 33 % of the final bias, with the
 summing node within 3.2 mV of VREF and VOUT 136 mV or more inside its range, and VOUT settled 3.4 to
 4.3 us after PD fell. Slower ramps were not run.
 
-Two records outside CI, `make pd-glitch` and `make supply-ramp`, run the extracted op-amp at the
-five corners and write their figures, failures included, to doc/pd_records.rst. Two rules follow
+Two records outside CI, `make pd-glitch` and `make supply-ramp`, ran the extracted op-amp, with the
+network from its schematic and before the detector's copies moved, at the five corners and write their figures, failures included, to doc/pd_records.rst. Two rules follow
 from them.
 
 PD pulses must be at least 100 ns wide. A pulse resets the filter when it leaves C1 below 10 mV as
@@ -294,16 +293,18 @@ and at ff_cold the 1 us ramp had not settled by the end of its run.
 9 C1 trim
 =========
 
-C1 is a fixed part Cfix of 48 units and a binary bank of 63 units, all cap_mim_m3_1 of 9.82 um with
+C1 is a fixed part Cfix of 44 units and a binary bank of 63 units, all cap_mim_m3_1 of 9.82 um with
 their bottom plates on OUT. Bit i of TRIM<5:0> switches 2^i units onto the summing node, so that
 
 ::
 
-    C1 = Cfix + code x Cu,   Cfix = 48 Cu = 9.54 pF,   Cu = 0.199 pF at tt
+    C1 = Cfix + code x Cu,   Cfix = 44 Cu = 9.21 pF,   Cu = 0.209 pF at tt
 
-and code 32 gives the specification's 15.9 pF. Every unit is equal, so the step and the range scale
-with the passive corner as C1 does. One step is 1.25 % of C1 at code 32 and 1.7 % at code 11, so the
-best code leaves at most 0.85 % of quantisation. The rows of the specification bind at code 32, and
+and code 32 gives the specification's 15.9 pF. Cu is the unit's 0.199 pF of MIM and the 9.8 fF that
+the extraction of the drawn array adds between its plates (doc/notes/c1_extracted_units.rst); the
+network bench reads C1 = 15.906 pF at code 32 at tt on the extracted network alone. Every unit is equal, so the step and the range scale
+with the passive corner as C1 does. One step is 1.3 % of C1 at code 32 and 1.8 % at code 12, so the
+best code leaves at most 0.9 % of quantisation. The rows of the specification bind at code 32, and
 every row of section 5 is held there.
 
 An on unit joins its top plate to SUM through an nfet_01v8_lvt switch of 2^i units of 7/0.15 um. An
@@ -345,18 +346,81 @@ which was not run.
 11 Layout
 =========
 
-lepif_opamp is drawn by layout/lepif_opamp.py (klayout.db) into build/gds/lepif_opamp.gds. The
-input pair is a two-row common-centroid cross-quad with dummies in its own guard ring, the NBIAS
-array (54 units) is common-centroid with dummies, the NMOS 1:1 mirror is one row ABBAABBA with two
-dummies a side, and the PMOS mirror row places XM3 and XM4, and XM5 and XM6, at mirrored places. Every
-port is labelled on a met4 channel above the blocks. The cell is 241.5 x 77.5 um, 18,719 um2. `signoff run
-signoff/opamp.toml` finds it clean in the kit's KLayout deck and in Magic's full rules, matches it to
-the schematic with Magic and netgen, and extracts it with capacitance only. Antenna and density rules
-are not run by the sign-off, so an integrator's flow must check them. lepif_network is not drawn.
+Both leaf cells are drawn by klayout.db scripts in `layout/` (`make layout`), which share the device,
+tap, via and wire helpers of `layout/devices.py` and read every size from the cells' SPICE lines.
+Each cell has its own configuration, in which `signoff run` finds it clean in the kit's KLayout deck
+and in Magic's full rules, matches it to the schematic with Magic and netgen, and extracts it with
+capacitance only. Antenna and density rules are not run by the sign-off, so an integrator's flow
+must check them. The macro lepif, which places the two, is not drawn yet.
+
+The cells are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Configuration
+     - Size (um)
+     - Area (um2)
+   * - lepif_opamp
+     - layout/lepif_opamp.py
+     - signoff/opamp.toml
+     - 244.7 x 80.8
+     - 19,775
+   * - lepif_network
+     - layout/lepif_network.py, with lepif_trim from layout/lepif_trim.py
+     - signoff/network.toml
+     - 231.9 x 100.8
+     - 23,370
+
+In lepif_opamp the input pair is a two-row common-centroid cross-quad with dummies in its own guard
+ring, the NBIAS array is common-centroid with dummies, the NMOS 1:1 mirror is one row ABBAABBA with
+two dummies a side, and the PMOS mirror row places XM3 and XM4, and XM5 and XM6, at mirrored places.
+The bias-ready detector's copies sit among the devices they copy: XDP in the PBIAS leg's row between
+XMP1's fingers, and XDN's three units in the NBIAS array. No dummy sits on the detector's own
+nodes, because dummies there upset the filter's operating point (doc/notes/opamp_layout_matching.rst
+and detector_dummy_rdy.rst). Every port is labelled on a met4 channel above the blocks.
+
+In lepif_network R2 sits in the middle of one row of eleven equal res_high_po units, with a dummy
+at each end, in a p-tap guard ring. R1's series links join neighbouring heads on met1, and the one
+link across R2 runs on met2. C1 is one array of 7 x 16 places at an 11 um pitch on one met3 bottom
+plate on OUT: three rows of Cfix, two of bit 5, one of bit 4, and one row that holds bits 0 to 3,
+with five dummy units whose plates are both on OUT. The units of one net join on met4 across their
+gaps, and the summing node runs on met4 over its rows and drops from R2 onto them. lepif_trim is a
+column of 41 x 82 um west of the array, its switches and ties facing the array's rows, with the
+quiet rail's 3 pF under its logic. A met3 channel between the two carries each bank node and SUM on
+its own track, and the TRIM, PD and supply pads sit on the column's far side.
+
+The extracted capacitance on the loop's two nets, summed over both cells (`netcap` bench of
+`signoff run signoff/lepif.toml`, rows sum_ground and vout_ground), is given in the following
+table. The coupling between SUM and VOUT, mostly the 9.8 fF that the extraction adds beside each
+Cfix unit, is part of C1 as the network bench and the passives of every deck measure it. The rest of
+each total couples to the bank nodes, the bias nets and the supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To VSS (fF)
+     - Total (fF)
+     - Of it, to the other net (fF)
+   * - SUM (INN and the network's SUM)
+     - 32.5
+     - 608
+     - 448
+   * - VOUT (OUT of both cells)
+     - 236
+     - 1,412
+     - 448
 
 .. figure:: layout.png
 
    lepif_opamp
+
+.. figure:: layout_network.png
+
+   lepif_network
 
 12 Behavioural model
 ====================

@@ -10,9 +10,11 @@ met on the schematic, was then read in the same way (F14 to F18), then the drawn
 and the fourth plan, which adds the noise, power and load budgets (F26 to F30), then the re-sized
 op-amp (F31 to F36) and the plan of the C1 trim (F37 to F42). Each finding below states the failing
 case, its severity, the fix that the design carries, and the run or test that covers it.
-Figures are from `signoff run signoff/lepif.toml` at the five corners, with lepif_opamp extracted
-from its layout and lepif_network simulated from its schematic, unless the row says otherwise. Rows
-whose part is not built yet name the item of `signoff/pending` that holds them.
+Figures are from `signoff run signoff/lepif.toml` at the five corners, unless the row says
+otherwise. Those of F21, F36 and F41 come from runs with lepif_opamp and lepif_network both extracted
+from their layouts; every other row's figures come from earlier runs, with lepif_opamp extracted
+and lepif_network simulated from its schematic. Rows whose part is not built yet name the item of
+`signoff/pending` that holds them.
 
 2 Findings
 ----------
@@ -171,9 +173,12 @@ The findings are listed in the following table.
      - minor
      - Every figure of lepif.toml is labelled "met on the schematic", because lepif_network is not
        drawn.
-     - The README and the datasheet say which cell is extracted beside each figure, until the network
-       is drawn.
-     - Open until lepif_network is drawn (item network_layout of `signoff/pending`).
+     - lepif_network is drawn (layout/lepif_network.py) and extracted, so no listed cell runs from
+       its schematic, and the estimated loads are gone from its netlist.
+     - `signoff run signoff/lepif.toml` and `signoff/crossings.toml` simulate both cells from their
+       extracted layouts, and their tables no longer say "met on the schematic". `signoff run
+       signoff/network.toml`: DRC, LVS, extraction and the row network_ratio (R1/R2 = 10.00 at every
+       corner) pass.
    * - F22
      - minor
      - The NMOS mirror row was ABBA with one dummy a side, and XM3 sat at the ends of the PMOS row with
@@ -283,8 +288,15 @@ The findings are listed in the following table.
      - minor
      - The detector's copies XDP and XDN are drawn in the power-down block with no dummies, far from
        the PBIAS leg and the NBIAS array whose units they copy.
-     - Not yet made. It is drawn with the network's layout.
-     - Open in `signoff/pending` (review_f36).
+     - XDP is drawn in the PBIAS leg's row between XMP1's fingers, on their centroid, with a dummy on
+       its VDD side, and XDN's three units in the NBIAS array, whose neighbouring dummies face them
+       (doc/notes/opamp_layout_matching.rst, which also gives the cascode row's centroid offset as
+       drawn, 3.23 um). Dummies on rdy, nd and sd were drawn first and taken out again, because they
+       left the filter's operating point to ngspice's transient fallback at the cold corners
+       (doc/notes/detector_dummy_rdy.rst).
+     - `signoff run signoff/opamp.toml` passes. The detector's trip over 40 seeds at tt on the
+       extracted op-amp and network (`make detector-trip`, doc/notes/bias_ready.rst): the PBIAS leg
+       carries 0.787 of the IBIAS diode's demand where rdy rises, sigma 0.039, 0.708 to 0.850.
    * - F37
      - serious
      - A static code cannot hold 2 % over temperature: R1 in res_high_po rises about 8 % from -40 to
@@ -328,16 +340,17 @@ The findings are listed in the following table.
      - Bit i's switch is 2^i units of 7/0.15 um, so every zero sits at 0.45 GHz or more, three times
        the 142 MHz crossover at ss, 1.62 V, -40 C. The bank first left 55.2 degrees at code 63 with
        3 pF there, so Rz went from 6 to 7 um (doc/notes/phase_margin_code63.rst).
-     - Own rows phase_margin_code0 and phase_margin_code63 at the five corners and six crossings:
-       57.8 degrees at code 63 at worst (ss_cold_low). The drawn network is judged with the
-       network's layout.
+     - Own rows phase_margin_code0 and phase_margin_code63 at the five corners and six crossings,
+       on the drawn network: 58.2 degrees at code 63 with 3 pF at ss_cold_low, the least (`signoff
+       run signoff/crossings.toml`, both cells extracted; 57.8 with the network from its schematic).
    * - F42
      - minor
      - The first bank's range was unbalanced, 3.3 % spare above the code that cold low-passive
        corners need and 12 % below the code of the hot high-passive ones.
-     - Cfix is 48 units and Cu 0.199 pF, all units of 9.82 um, so code 32 gives 15.90 pF.
-     - Trim bench: the low-passive sets need codes 54 and 55, and code 63 leaves 7 % of range; the
-       high-passive sets need code 11, and code 0 leaves 21 %.
+     - Cfix is 48 units and Cu 0.199 pF, all units of 9.82 um, so code 32 gives 15.90 pF. On the
+       drawn array Cfix became 44 units (section 3).
+     - Trim bench on both extracted cells: the low-passive sets need code 53 and the high-passive
+       sets code 12.
 
 
 3 Changes made during design
@@ -398,3 +411,16 @@ The first circuit departs from the plan in the points below. Each was run as the
      - A planted fault reruns its row's whole bench at every corner, one corner after another, and
        the release-timer faults with the whole wakeup bench took 9 minutes of CI.
      - The faults check of `signoff run signoff/lepif.toml`: 234 s.
+   * - Cfix is 44 units instead of 48.
+     - The extraction of the drawn array adds 9.8 fF between the plates of every unit, so 48 units
+       gave 16.74 pF at code 32 (doc/notes/c1_extracted_units.rst).
+     - Network bench of `signoff/network.toml`: C1 = 15.906 pF at code 32 at tt, extracted.
+   * - R1, R2 and C1 are measured at the macro's nets, not read from device probes.
+     - An extracted network renumbers its devices. C1 is taken at 200 kHz as the capacitance between
+       SUM and VOUT, so it holds every extracted coupling between the two nets.
+     - benches/passives.inc, in every deck that rates a figure to R1 C1.
+   * - XDP has a dummy on its VDD side only, and XDN none of its own.
+     - Dummies on rdy, nd and sd left the filter's operating point to ngspice's transient fallback at
+       ff_cold and ss_cold_low, and dc_gain, the settling rows and the step ratios failed there
+       (doc/notes/detector_dummy_rdy.rst).
+     - Rows dc_gain, settle_rise, settle_fall and the step ratios at the corners and crossings.

@@ -121,13 +121,14 @@ def layout():
     import klayout.lay as klay
 
     subprocess.run(["make", "layout"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    view = klay.LayoutView()
-    view.load_layout(str(ROOT / "build" / "gds" / "lepif_opamp.gds"), 0)
-    view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" /
-                              "klayout" / "tech" / "sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image_with_options(str(DOC / "layout.png"), 900, 600, 0, 0, 0, kdb.DBox(), False)
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    for cell, picture in (("lepif_opamp", "layout.png"), ("lepif_network", "layout_network.png")):
+        view = klay.LayoutView()
+        view.load_layout(str(ROOT / "build" / "gds" / f"{cell}.gds"), 0)
+        view.load_layer_props(str(properties))
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image_with_options(str(DOC / picture), 900, 600, 0, 0, 0, kdb.DBox(), False)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
-Dummy on the detector's rdy node
-================================
+Dummies on the detector's nodes
+===============================
 
 Symptom
 -------
@@ -26,3 +26,11 @@ XDP keeps its dummy on the VDD side only (`mos(..., dummies=(1, 0))`). Its rdy s
 to the second half of XMP1, whose own dummy sits 0.34 um further on. dc_gain, the settling rows and
 the step ratios at ff_cold, the model rows at tt and the trim rows at ss_hot were then met again
 with both cells extracted, and LVS and DRC of the op-amp still pass.
+
+The next whole run of `signoff/crossings.toml` failed the same way at ss_cold_low (dc_gain 0.976,
+and the trim's code 53 at the corner ended in the fallback). There the dummies on nd and sd, three
+on sd and one on nd, were the cause: with all four taken out of the netlist, or with only those on
+nd or only those on sd, the run converged by gmin stepping. XDN's three units are therefore drawn
+with no dummies of their own, and in the lower row the dummies of XMB0 and XMB2 face its ends across
+the 0.34 um breaks. The detector's nodes rdy, nd and sd then carry no dummy, as in the first layout,
+where the copies sat in the power-down block.

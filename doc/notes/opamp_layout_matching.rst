@@ -8,7 +8,8 @@ the PBIAS leg, and XDN, three NBIAS units like those of the IBIAS diode XMB0. Bo
 bias block of `layout/lepif_opamp.py`, among the devices they copy, while the netlist keeps them in
 lepif_pdctl. Every finger of the two rows below has its own diffusion with one dummy at each end,
 tied to the net of the stripe beside it, as the other fingers of those rows have, except that XDP has
-its dummy on its VDD side only (doc/notes/detector_dummy_rdy.rst).
+its dummy on its VDD side only and XDN's units have none (doc/notes/detector_dummy_rdy.rst). In the
+lower row the dummies of XMB0 and XMB2 face XDN's ends across the 0.34 um breaks.
 
 Their places are listed in the following table, with centroids from the drawn finger positions.
 
@@ -36,16 +37,15 @@ The split of two and one keeps the other devices' places unchanged. The upper un
 instead of 0.34 um. XMP3, which sets only the VCN leg's current, has moved from XMP1's centroid to
 4.68 um right of it, at the end of the row beside its clamp XCN3.
 
-The dummy at the drain end of XDN's upper unit puts a dummy gate on nd (nfet, 5.24/1.0). XDP's
-drain end has no dummy, since one on rdy upset the filter's operating point. rdy, nd and sd now run from the bias block to the power-down block on 0.5 um met4 tracks
+No dummy sits on rdy, nd or sd, since dummies there upset the filter's operating point. rdy, nd and sd now run from the bias block to the power-down block on 0.5 um met4 tracks
 of the top cell's channel. The extracted wiring capacitance of rdy, nd and sd is 62, 63 and 73 fF,
 against 8, 8 and 9 fF with the copies in the power-down block (`signoff sim signoff/lepif.toml
 wakeup`, extracted netlists before and after the move). doc/notes/bias_ready.rst gives the later
 fall of hold that follows.
 
-The move widened the NBIAS array by 5.79 um and added three channel tracks of 1.1 um pitch. The
-cell grew from 241.5 x 77.5 um (18,719 um2) to 247.3 x 80.8 um (19,984 um2, `signoff run
-signoff/opamp.toml`).
+The move added three channel tracks of 1.1 um pitch and widened the NBIAS array by 5.79 um with
+XDN's dummies, and taking them out narrowed the cell by 2.6 um again. The cell grew from 241.5 x
+77.5 um (18,719 um2) to 244.7 x 80.8 um (19,775 um2, `signoff run signoff/opamp.toml --only drc,lvs,pex`).
 
 PMOS cascode row
 ----------------

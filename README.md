@@ -16,13 +16,14 @@ currents that both follow IBIAS, so the release waits until the PBIAS leg has ca
 diode, whatever the bias level, and the filter starts from VREF with C1 empty however late the bias
 arrives and however long the bias lines take to recover. The release does not wait for the full bias.
 With IBIAS ramping from 0 to 10 uA over 10 us after PD falls, C1 opens at 28 to 33 % of the final bias
-with the follower within 3.2 mV of VREF (`make bias-ramp`, extracted op-amp, doc/pd_records.rst).
+with the follower within 3.2 mV of VREF (`make bias-ramp`, doc/pd_records.rst, run on the extracted
+op-amp before the detector's copies moved and with the network from its schematic).
 
 C1 is a fixed part Cfix and a six-bit binary bank of equal MIM units, set by six static pins
 TRIM<5:0>, so that C1 = Cfix + code x Cu with Cfix = 44 Cu = 9.21 pF and Cu = 0.209 pF on the
 extracted array (0.199 pF of MIM and 9.8 fF that the extraction adds beside each unit). Code 32 gives
 the specification's 15.9 pF, and every row of the specification is held there. Untrimmed, the corner runs
-from 0.70 MHz (ff, 125 C, high passives) to 1.32 MHz (ss, 1.62 V, -40 C, low passives) in the ac
+from 0.71 MHz (ff, 125 C, high passives) to 1.31 MHz (ss, 1.62 V, -40 C, low passives) in the ac
 runs of lepif.toml and crossings.toml. A test program finds the code once, at 27 C and 1.8 V, which
 brings the corner within 2 % of 1.00 MHz, and the same code holds it within 7 % at the corner's own
 temperature and supply, at the five corners and six crossings run. The bank's switch drivers run on a
@@ -77,47 +78,49 @@ and where it occurs.
 
 | Figure                                   | Bench     | tt        | Worst     | At       | Limit            |
 |------------------------------------------|-----------|-----------|-----------|----------|------------------|
-| Function error, two tones (%)            | function  | 0.81      | 1.10      | ss_hot   | 3 max            |
+| Function error, two tones (%)            | function  | 0.80      | 1.07      | ss_hot   | 3 max            |
 | DC gain over R1/(R2 + 50 Ohm)            | dcgain    | 0.9996    | 0.9995    | ff_hot   | 0.99 to 1.01     |
-| f-3dB times 2 pi R1 C1                   | ac        | 0.959     | 0.945     | ss_hot   | 0.92 to 1.08     |
+| f-3dB times 2 pi R1 C1                   | ac        | 0.959     | 0.946     | ss_hot   | 0.92 to 1.08     |
 | Settling, rising 0.8 V step (R1C1)       | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
-| Settling, falling 0.8 V step (R1C1)      | step      | 4.85      | 4.95      | ss_hot   | 5.5 max          |
-| Phase margin, 2 pF, least of three levels (deg) | loop | 70.2   | 64.8      | ss_hot   | 55 min           |
+| Settling, falling 0.8 V step (R1C1)      | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
+| Phase margin, 2 pF, least of three levels (deg) | loop | 70.5   | 65.2      | ss_hot   | 55 min           |
 | Wake-up, 40 mV held (us)                 | wakeup    | 0.93      | 1.25      | ss_cold  | 2 max            |
 | Active current I(VDD) + I(IBIAS) (mA)    | active    | 1.94      |           |          | 2.5 max, tt      |
 | Powered-down current (uA)                | pdcurrent | 0.001     | 0.99      | ff_hot   | 5 max            |
-| Input offset sigma, 40 seeds (mV)        | offset    | 2.06      |           |          | 5 max, stretch   |
+| Input offset sigma, 40 seeds (mV)        | offset    | 2.51      |           |          | 5 max, stretch   |
 | THD, 100 kHz, 0.8 Vpp (dB), transistors only | thd   | -91.4     |           |          | -50 max, stretch |
 | Model f-3dB over transistor f-3dB        | model     | 1.0007    | 1.0009    | ff_cold  | 0.97 to 1.03     |
-| Phase margin, 1 pF (deg)                 | loop      | 73.7      | 68.2      | ss_hot   | 55 min (own)     |
-| Phase margin, 3 pF (deg)                 | loop      | 66.9      | 61.7      | ss_hot   | 55 min (own)     |
+| Phase margin, 1 pF (deg)                 | loop      | 73.9      | 68.5      | ss_hot   | 55 min (own)     |
+| Phase margin, 3 pF (deg)                 | loop      | 67.1      | 61.9      | ff_cold  | 55 min (own)     |
 | Input noise at 100 kHz (nV/rtHz), .noise | noise     | 17.9      |           |          | 20 max (own), tt |
 | Active current against the budget (mA)   | active    | 1.94      |           |          | 2.0 max (own), tt |
 | GBW of lepif_opamp at 10 MHz (MHz)       | gbw       | 219       | 166       | ff_hot   | 220 min (plan)   |
-| Gain sigma, 40 seeds                     | dcgain    | 0.054     |           |          | 0.0666 max (own) |
-| Voltage on C1 at release (mV)            | wakeup    | 0.54      | 6.0       | ss_cold  | 10 max (own)     |
-| VOUT kick above VREF at release (mV)     | wakeup    | 105       | 260       | ss_cold  | 500 max (own)    |
-| Wake-up, 5 pF on IBIAS (us)              | wakeup_line | 0.94    | 1.26      | ss_cold  | 2 max (own)      |
-| Follower error at RELB, 5 pF (mV)        | wakeup_line | 1.9     | 1.9       | tt       | 10 max (own)     |
-| VOUT inside its range, 5 pF (mV)         | wakeup_line | 139     | 115       | ff_hot   | 0 min (own)      |
-| Wake-up from a bias 0.4 us late (us)     | wakeup    | 1.39      | 1.74      | ss_cold  | 2 max (own)      |
-| Follower error at RELB, bias 0.4 us late (mV) | wakeup | 1.8    | 2.3       | ff_hot   | 10 max (own)     |
-| Wake-up from a bias 2 us late (us)       | wakeup    | 1.39      | 1.74      | ss_cold  | 2 max (own)      |
-| Follower error at RELB, bias 2 us late (mV) | wakeup | 1.8      | 2.3       | ff_hot   | 10 max (own)     |
+| Gain sigma, 40 seeds                     | dcgain    | 0.052     |           |          | 0.0666 max (own) |
+| Extracted capacitance, SUM to VSS (fF)   | netcap    | 32.5      |           |          | 60 max (own)     |
+| Extracted capacitance, VOUT to VSS (fF)  | netcap    | 236       |           |          | 280 max (own)    |
+| Voltage on C1 at release (mV)            | wakeup    | 0.72      | 6.0       | ss_cold  | 10 max (own)     |
+| VOUT kick above VREF at release (mV)     | wakeup    | 107       | 245       | ss_cold  | 500 max (own)    |
+| Wake-up, 5 pF on IBIAS (us)              | wakeup_line | 0.94    | 1.25      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, 5 pF (mV)        | wakeup_line | 1.8     | 1.8       | tt       | 10 max (own)     |
+| VOUT inside its range, 5 pF (mV)         | wakeup_line | 139     | 107       | ff_hot   | 0 min (own)      |
+| Wake-up from a bias 0.4 us late (us)     | wakeup    | 1.40      | 1.74      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, bias 0.4 us late (mV) | wakeup | 1.7    | 2.4       | ff_hot   | 10 max (own)     |
+| Wake-up from a bias 2 us late (us)       | wakeup    | 1.40      | 1.74      | ss_cold  | 2 max (own)      |
+| Follower error at RELB, bias 2 us late (mV) | wakeup | 2.1      | 2.4       | ff_hot   | 10 max (own)     |
 | VOUT inside its range, late bias (mV)    | wakeup    | 139       | 136       | ff_hot   | 0 min (own)      |
 | Least saturation margin (mV), schematic  | opmargin  | 97        | 55        | ss_hot   | 50 min (own)     |
 | Open-loop DC gain of lepif_opamp (dB)    | gbw       | 90.4      | 87.0      | ff_hot   | 70 min (own)     |
 | Model's fitted DC gain, filter load (dB) | model     | 89.2      | 86.1      | ff_hot   | 70 min (own)     |
-| Trimmed f-3dB from 1.00 MHz at 27 C, 1.8 V (%) | trim | +0.82   | +0.82     | tt       | -2 to 2 (own)    |
-| The same code at the corner's condition (%) | trim   | +0.82     | -5.99     | ff_hot   | -7 to 7 (own)    |
-| Phase margin at code 0, 1 to 3 pF (deg)  | loop_codes | 69.3     | 64.5      | ff_cold  | 55 min (own)     |
-| Phase margin at code 63, 1 to 3 pF (deg) | loop_codes | 65.9     | 60.1      | ss_hot   | 55 min (own)     |
-| PSRR at 1 MHz, code 32 (dB)              | psrr      | 80.4      | 78.6      | ff_cold  | 70 min (own)     |
-| PSRR at 1 MHz, code 63 (dB)              | psrr      | 78.0      | 75.7      | ff_cold  | 70 min (own)     |
+| Trimmed f-3dB from 1.00 MHz at 27 C, 1.8 V (%) | trim | +0.96   | +0.96     | tt       | -2 to 2 (own)    |
+| The same code at the corner's condition (%) | trim   | +0.96     | -5.74     | ff_hot   | -7 to 7 (own)    |
+| Phase margin at code 0, 1 to 3 pF (deg)  | loop_codes | 69.7     | 64.8      | ff_cold  | 55 min (own)     |
+| Phase margin at code 63, 1 to 3 pF (deg) | loop_codes | 66.1     | 60.4      | ss_hot   | 55 min (own)     |
+| PSRR at 1 MHz, code 32 (dB)              | psrr      | 80.1      | 78.5      | ff_cold  | 70 min (own)     |
+| PSRR at 1 MHz, code 63 (dB)              | psrr      | 77.7      | 75.7      | ff_cold  | 70 min (own)     |
 | Powered-down current, codes 0 and 63 and TRIM at VDD / 2 (uA) | pdcurrent | | 0.99 | ff_hot | 1.2 max (own) |
-| Model f-3dB ratio at codes 0 and 63      | model     | 1.0014    | 1.0019    | ss_hot   | 0.97 to 1.03 (own) |
+| Model f-3dB ratio at codes 0 and 63      | model     | 1.0015    | 1.0021    | ss_hot   | 0.97 to 1.03 (own) |
 
-The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.955 R1C1 at most). The
+The settling rows also hold over 10 mismatch seeds at ss_cold and ss_hot (4.943 R1C1 at most). The
 wake-up rows with a late bias time the settling from the bias's arrival, with 5 pF on the bias line.
 The saturation margin needs device probes, which extraction renumbers, so `signoff run
 signoff/schematic.toml` takes it from the schematic, and its worst is given over all eleven corners
@@ -127,18 +130,18 @@ the bench's source and VREF feed made noiseless. The THD figure leaves out the r
 distortion, because the kit's ngspice model of res_high_po carries no voltage coefficient.
 
 The trim bench finds the code at 27 C and 1.8 V with the corner's process and passives, aiming at
-1.004 MHz, and then holds that code at the corner's own temperature and supply. Codes 11, 28 and 54
-to 55 serve the high, typical and low passive sets. The datasheet's section 9 gives the code and both errors
+1.004 MHz, and then holds that code at the corner's own temperature and supply. Codes 12, 28 and 53
+serve the high, typical and low passive sets. The datasheet's section 9 gives the code and both errors
 for every process and passive set run, and the wake-up and f-3dB at the bank's ends, which are a choice
 of bandwidth and not held to the specification's rows (at code 0 the f-3dB ratio at ss_hot is 0.913).
 
 The crossings of the ranges (ss at 1.62 V with -40 C and low passives or 125 C and high passives, ff at
 1.62 V at -40 C and 125 C, tt with low and with high passives) are held to every row of the filter,
 the load-range margins, the wake-up rows, the trim rows and the margins at codes 0 and 63 by `signoff
-run signoff/crossings.toml`, again with the extracted op-amp. Every row is met there. The least phase
-margin, 62.6 degrees at ss, 1.62 V, -40 C with low passives, is held to its 57 degree budget, 3 pF
-leaves 59.0 degrees there, and code 63 with 3 pF 57.8 degrees. The trimmed corner held at the
-crossings' own conditions stays within -6.10 and +3.76 %. `make crossings` writes the figures to
+run signoff/crossings.toml`, again with both cells extracted. Every row is met there. The least phase
+margin, 63.0 degrees at ss, 1.62 V, -40 C with low passives, is held to its 57 degree budget, 3 pF
+leaves 59.4 degrees there, and code 63 with 3 pF 58.2 degrees. The trimmed corner held at the
+crossings' own conditions stays within -5.81 and +3.70 %. `make crossings` writes the figures to
 `doc/crossings.rst`.
 
 One budget of the plan is missed. The GBW is 166 MHz at ff_hot, 205 MHz at ss_hot and 217 to
@@ -184,8 +187,8 @@ the NMOS 1:1 mirror is one row along the bottom, ABBAABBA with two dummies a sid
 pair's common-centroid cross-quad (two rows of 16 fingers) sits with dummies in its own guard ring,
 under the park switch and the NMOS cascodes, and beside them the PMOS cascodes and the 1:1 PMOS mirror
 share one n ring. The mirror row puts XM3 and XM4, and likewise XM5 and XM6, at mirrored places, with
-every device's centroid in the middle of the row. No dummy sits on d1, d2, n6, OUT1 or rdy. The cell
-is 247.3 x 80.8 um, 19,984 um2.
+every device's centroid in the middle of the row. No dummy sits on d1, d2, n6, OUT1 or the detector's nodes rdy, nd and sd. The cell
+is 244.7 x 80.8 um, 19,775 um2.
 
 In lepif_network R2 sits in the middle of one row of eleven equal res_high_po units with a dummy at
 each end, in a p-tap guard ring, R1's links join neighbouring heads on met1, and the link across R2
