@@ -329,7 +329,7 @@ follow the temperature, which a tuning loop would do.
 
 The ends of the bank are a choice of bandwidth rather than a trim, and the specification's rows are
 not held there. The table after the trim table gives their corner and wake-up: at code 0 the f-3dB
-ratio falls to 0.913 at ss_hot, and at code 63 the wake-up from a bias 2 us late takes up to 2.09 us.
+ratio falls to 0.913 at ss_hot, and at code 63 the wake-up from a bias 2 us late takes up to 2.11 us.
 
 .. include:: datasheet_trim.rst
 

@@ -296,7 +296,7 @@ The findings are listed in the following table.
        (doc/notes/detector_dummy_rdy.rst).
      - `signoff run signoff/opamp.toml` passes. The detector's trip over 40 seeds at tt on the
        extracted op-amp and network (`make detector-trip`, doc/notes/bias_ready.rst): the PBIAS leg
-       carries 0.787 of the IBIAS diode's demand where rdy rises, sigma 0.039, 0.708 to 0.850.
+       carries 0.788 of the IBIAS diode's demand where rdy rises, sigma 0.037, 0.682 to 0.856.
    * - F37
      - serious
      - A static code cannot hold 2 % over temperature: R1 in res_high_po rises about 8 % from -40 to

@@ -57,8 +57,8 @@ def trim_lines():
     lines = [
         "The trim bench of `signoff run signoff/lepif.toml` and `signoff run signoff/crossings.toml` gives the",
         "code, the corner at the test condition (27 C, 1.8 V, with the set's process and passives) and the",
-        "same code's corner at the set's own temperature and supply, on the extracted op-amp with",
-        f"lepif_network from its schematic. The search aims at {aims.pop():.3f} MHz. Errors are from 1.00 MHz.",
+        "same code's corner at the set's own temperature and supply, with lepif_opamp and lepif_network",
+        f"extracted. The search aims at {aims.pop():.3f} MHz. Errors are from 1.00 MHz.",
         "",
     ]
     return lines + list_table(["Process and passives, own condition", "Corner", "Code",
@@ -79,7 +79,7 @@ def ends_lines():
                          f"{wakeup['settle_us']:.2f}", f"{wakeup['settle_late2_us']:.2f}"])
     lines = [
         f"The ends of the bank come from `{AC_RUN}` and `{WAKEUP_RUN}` at the",
-        "five corners, on the extracted op-amp with lepif_network from its schematic. The f-3dB ratio is",
+        "five corners, with lepif_opamp and lepif_network extracted. The f-3dB ratio is",
         "f-3dB times 2 pi R1 C1 with that code's C1. The late-bias wake-up is timed from the bias's arrival,",
         "2 us after PD falls, with 5 pF on the bias line.",
         "",
@@ -94,8 +94,8 @@ def offset_lines():
     return [
         f"The off bank switches leak through R1 and shift VOUT by at most {values['shift_uv_max']:.0f} uV at ff_hot",
         f"over VOUT from {values['vout_low']:.2f} to {values['vout_high']:.2f} V, the difference between code 0",
-        f"and code 63 in `{OFF_RUN}` on the extracted op-amp with lepif_network",
-        "from its schematic.",
+        f"and code 63 in `{OFF_RUN}` with lepif_opamp and lepif_network",
+        "extracted.",
         "",
     ]
 

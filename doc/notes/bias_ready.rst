@@ -91,7 +91,8 @@ falls, and V(PBIAS) gave 0.765.
 The figures over 40 mismatch seeds at tt are given in the following table, from `make
 detector-trip` (mk/detector_records.mk), which runs `signoff sim build/detector_trip.toml
 detector_trip --corner tt -j 2` with rows of 40 samples, and the nominal run apart. Both lepif_opamp
-and lepif_network were extracted from their drawn layouts. Sigma is the sample standard deviation,
+and lepif_network were extracted from their drawn layouts, with no dummy on rdy, nd or sd
+(doc/notes/detector_dummy_rdy.rst). Sigma is the sample standard deviation,
 and the seed of the least and the largest value is given in parentheses.
 
 .. list-table::
@@ -104,45 +105,45 @@ and the seed of the least and the largest value is given in parentheses.
      - Least
      - Largest
    * - PBIAS leg over the IBIAS diode where rdy rises
-     - 0.799
-     - 0.787
-     - 0.039
-     - 0.708 (22)
-     - 0.850 (35)
+     - 0.788
+     - 0.788
+     - 0.037
+     - 0.682 (33)
+     - 0.856 (9)
    * - PBIAS leg over its settled current where rdy rises
-     - 0.778
      - 0.767
-     - 0.040
-     - 0.687 (22)
-     - 0.831 (35)
+     - 0.768
+     - 0.038
+     - 0.660 (33)
+     - 0.838 (9)
    * - PBIAS leg over the IBIAS diode where hold falls
-     - 0.949
-     - 0.941
-     - 0.024
-     - 0.887 (22)
-     - 0.978 (27)
-   * - PBIAS leg over its settled current where hold falls
+     - 0.940
      - 0.939
-     - 0.931
+     - 0.024
+     - 0.863 (33)
+     - 0.978 (9)
+   * - PBIAS leg over its settled current where hold falls
+     - 0.929
+     - 0.928
      - 0.026
-     - 0.873 (22)
-     - 0.969 (27)
+     - 0.847 (33)
+     - 0.970 (9)
    * - Bias arrival to the rise of rdy (ns)
-     - 462.8
-     - 463.3
-     - 15.7
-     - 433.3 (2)
-     - 498.6 (24)
+     - 461.7
+     - 463.0
+     - 16.0
+     - 433.7 (2)
+     - 498.8 (18)
    * - Bias arrival to the fall of hold (ns)
-     - 487.5
-     - 487.8
-     - 18.3
-     - 454.0 (2)
-     - 527.6 (24)
+     - 484.4
+     - 486.6
+     - 18.0
+     - 455.3 (2)
+     - 530.3 (18)
 
 rdy leaves the floor where XDP overtakes the sink, at 0.79 of the diode's demand on average against
-the static trip of 0.758 in the first table, and every seed had done so by 0.85. The mean plus three
-sigma is 0.90, so the release does not wait for the full bias. hold falls 25 ns later on average,
+the static trip of 0.758 in the first table, and every seed had done so by 0.86. The mean plus three
+sigma is 0.90, so the release does not wait for the full bias. hold falls 24 ns later on average,
 once rdy has swung to the inverter's threshold, and by then the PBIAS leg, which is still closing
 in, carries 0.94 of the diode's demand. Unlike the schematic runs of the first table, the PBIAS leg
 of the extracted op-amp starts to fall only as the line nears its settled level, and the diode is
@@ -150,10 +151,10 @@ within 4 % of its settled current at both moments.
 
 The same deck on the layout that drew the copies in the power-down block gave 0.741 at the rise of
 rdy and 0.873 at the fall of hold, 13 ns apart (nominal, tt, the same drawn network). The move added
-55 to 64 fF of wiring to each of rdy, nd and sd and a dummy gate to rdy and nd, so rdy now swings in
-25 ns, and RELB starts to fall 14 ns later at tt in the wakeup bench's run with the bias 0.4 us
-late. The models' mismatch is random, so the centroid offsets of the drawn copies are not part of
-these figures.
+55 to 64 fF of wiring to each of rdy, nd and sd, so rdy now swings in 23 ns, and RELB starts to
+fall 636 ns after PD in the wakeup bench's run with the bias 0.4 us late at tt, against 625 ns
+before the move. The models' mismatch is random, so the centroid offsets of the drawn copies are not
+part of these figures.
 
 Attempts that failed
 --------------------
