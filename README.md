@@ -223,6 +223,7 @@ The commands below serve everyday work.
 | `make follower-spread` | The follower's offset and transient parts over 40 seeds at ss_hot, in `doc/follower_records.rst` |
 | `make trim-records` | The bank's ends at the five corners and the off switches' offset, with the trim table, in `doc/datasheet_trim.rst` |
 | `make model-records` | Two-tone, wake-up and step records on the model at tt, in `doc/model_records.rst` |
+| `make detector-trip` | The bias-ready detector's trip over 40 seeds at tt on both extracted cells, given in `doc/notes/bias_ready.rst` |
 
 `python3 -m lepif.gmid lookup nfet_01v8_lvt 15 1.0 50u` reads a width from the tables while sizing,
 and `signoff sim signoff/lepif.toml BENCH --corner tt` runs one bench at one corner.
