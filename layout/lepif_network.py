@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 
 from lepif_trim import draw_trim
-from devices import (ROOT, expand, guard_ring, label, mim_unit, new_layout, nm, nmbox,
+from devices import (ROOT, guard_ring, label, mim_unit, new_layout, nm,
                      read_spice, rect, res_high_po, snap, strap, um, via_stack, wire)
 
 OUTPUT = ROOT / "build" / "gds" / "lepif_network.gds"
