@@ -389,7 +389,7 @@ plate on OUT: three rows of Cfix, two of bit 5, one of bit 4, and one row that h
 with five dummy units whose plates are both on OUT. The units of one net join on met4 across their
 gaps, and the summing node runs on met4 over its rows and drops from R2 onto them. lepif_trim is a
 column of 41 x 82 um west of the array, its switches and ties facing the array's rows, with the
-quiet rail's 3 pF under its logic. A met3 channel between the two carries each bank node and SUM on
+quiet rail's 3 pF north of its logic. A met3 channel between the two carries each bank node and SUM on
 its own track, and the TRIM, PD and supply pads sit on the column's far side.
 
 The extracted capacitance on the loop's two nets, summed over both cells (`netcap` bench of

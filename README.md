@@ -157,7 +157,8 @@ Seven planted faults, each a patch in `tests/faults/` that the faults check appl
 caught: a short VCP diode (the model's fitted DC gain falls under 70 dB), a short nulling resistor
 (phase margin), the release timer drawn at L = 0.40 um and at L = 0.15 um (follower error at release
 with 5 pF on IBIAS), the gate driver of bank bit 5 taking its source from VDD instead of the filtered
-rail, in the netlist and the drawing alike (PSRR at code 32 falls to 51.8 to 55.4 dB), all in
+rail, in the netlist and the drawing alike (PSRR at code 32 falls to 51.8 to 55.4 dB in the psrr
+bench on a patched copy, both cells extracted), all in
 `signoff/lepif.toml`, an input-pair gate on the wrong net in the op-amp's layout script (LVS in
 `signoff/opamp.toml`), and bit 4's row of the C1 array wired to bit 5's switch in the network's
 layout script (LVS in `signoff/network.toml`).
@@ -187,8 +188,9 @@ the NMOS 1:1 mirror is one row along the bottom, ABBAABBA with two dummies a sid
 pair's common-centroid cross-quad (two rows of 16 fingers) sits with dummies in its own guard ring,
 under the park switch and the NMOS cascodes, and beside them the PMOS cascodes and the 1:1 PMOS mirror
 share one n ring. The mirror row puts XM3 and XM4, and likewise XM5 and XM6, at mirrored places, with
-every device's centroid in the middle of the row. No dummy sits on d1, d2, n6, OUT1 or the detector's nodes rdy, nd and sd. The cell
-is 244.7 x 80.8 um, 19,775 um2.
+every device's centroid in the middle of the row. No dummy sits on d1, d2, n6, OUT1 or the
+detector's nodes rdy, nd and sd. The output stage's load is 75 units of the PBIAS leg's 20 uA unit.
+The cell is 244.7 x 80.8 um, 19,775 um2.
 
 In lepif_network R2 sits in the middle of one row of eleven equal res_high_po units with a dummy at
 each end, in a p-tap guard ring, R1's links join neighbouring heads on met1, and the link across R2
