@@ -192,6 +192,10 @@ figure comes from `signoff run signoff/lepif.toml`, with lepif_opamp and lepif_n
 simulated from their extracted layouts. The specification's rows run at code 32, and the own rows of the trim hold the trimmed corner, the phase
 margin at codes 0 and 63, the supply rejection at codes 32 and 63 and the powered-down current at
 codes 0 and 63 and with every TRIM pin at VDD / 2.
+The step rows settle to within 1 % of the 0.8 V step (8 mV). Settled to 1 % of the final output's
+distance from VREF (4 mV), the step takes longer than 5.5 R1C1 at tt: 5.53 R1C1 rising and falling,
+read from the waveform of `signoff sim signoff/lepif.toml step --corner tt` with both cells
+extracted.
 
 .. include:: datasheet_electrical.rst
 

@@ -81,8 +81,8 @@ and where it occurs.
 | Function error, two tones (%)            | function  | 0.80      | 1.07      | ss_hot   | 3 max            |
 | DC gain over R1/(R2 + 50 Ohm)            | dcgain    | 0.9996    | 0.9995    | ff_hot   | 0.99 to 1.01     |
 | f-3dB times 2 pi R1 C1                   | ac        | 0.959     | 0.946     | ss_hot   | 0.92 to 1.08     |
-| Settling, rising 0.8 V step (R1C1)       | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
-| Settling, falling 0.8 V step (R1C1)      | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
+| Settling to 1 % of the step (8 mV), rising 0.8 V step (R1C1) | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
+| Settling to 1 % of the step (8 mV), falling 0.8 V step (R1C1) | step      | 4.85      | 4.94      | ss_hot   | 5.5 max          |
 | Phase margin, 2 pF, least of three levels (deg) | loop | 70.5   | 65.2      | ss_hot   | 55 min           |
 | Wake-up, 40 mV held (us)                 | wakeup    | 0.93      | 1.25      | ss_cold  | 2 max            |
 | Active current I(VDD) + I(IBIAS) (mA)    | active    | 1.94      |           |          | 2.5 max, tt      |
